@@ -1,0 +1,85 @@
+"""ngspice runs of the command benches"""
+
+import os
+import subprocess
+
+
+class RunError(Exception):
+    pass
+
+
+def inline(text, root):
+    """Return deck text with every project include replaced by the file's own text, $ROOT filled in.
+
+    ngspice would expand $ROOT in an include line from the environment, but not inside the
+    controller's d_cosim arguments, so the project's files are inlined instead.
+    """
+    lines = []
+    for line in text.replace("$ROOT", root).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(root + "/"):
+            with open(words[1]) as handle:
+                lines.append(inline(handle.read(), root))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_text(template, root, header, netlist, parameters=""):
+    """Return a runnable deck: the template's title, the corner, the cells and the template's body."""
+    with open(template) as handle:
+        title, body = handle.read().split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if parameters:
+        lines.append(parameters)
+    return "\n".join(lines) + "\n" + inline(body, root) + "\n"
+
+
+def check_log(path, name):
+    """Raise when a run's log shows an error or an aborted analysis."""
+    with open(path) as handle:
+        text = handle.read()
+    if "Error" in text or "aborted" in text:
+        raise RunError(f"the {name} run failed, see {path}")
+
+
+def run_decks(runs):
+    """Run (folder, name, text) decks at once, one single-threaded ngspice each, raising if any fails."""
+    started = []
+    for folder, name, text in runs:
+        os.makedirs(folder, exist_ok=True)
+        deck = os.path.join(folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        log = os.path.join(folder, f"{name}.log")
+        print(f"running {name} in {folder}", flush=True)
+        output = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        started.append((name, log, process, output))
+
+    # Wait for each run and report its own processor time
+    failures = []
+    for name, log, process, output in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+        output.close()
+        minutes = (usage.ru_utime + usage.ru_stime) / 60
+        print(f"{name} finished with exit code {code} after {minutes:.1f} processor minutes", flush=True)
+        try:
+            if code != 0:
+                raise RunError(f"the {name} run exited with code {code}, see {log}")
+            check_log(log, name)
+        except RunError as error:
+            failures.append(str(error))
+    if failures:
+        raise RunError("; ".join(failures))
+
+
+def signoff_environment():
+    """Return (root, folder, header, netlist, vdd) from the variables that signoff sets."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} must be set")
+    return (os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))

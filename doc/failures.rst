@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while the blocks were designed is kept here with its cause and its fix. A failure that is still open says so and names the row that shows it in ``signoff/pending``.
+
+Bootstrapped switch
+-------------------
+
+Bottom-plate dip at the track edge
+   The boost cap's bottom plate fell to -0.4 V and the stress reached 1.59 V, because the plate floated while the cap charged the switch gate. The bottom plate is now released from VSS late, through a delay of about 300 ps, and the control node's pull-down is driven straight from TRKD.
+
+Overshoot in the delay inverters
+   Long-channel inverters in the release delay overshot to 1.37 to 1.40 V. They were replaced by minimum inverters loaded by 14 fF MIM caps.
+
+Top-plate switch left on at the hold edge
+   The control node followed the falling bottom plate, so the PMOS between the boost cap and the gate stayed on and dragged the cap down. A PMOS gated from TRKD now pulls the control node to VDD at the hold edge.
+
+Capacitive DAC
+--------------
+
+Dither node below VSS
+   With dither caps made of units in series, the inner node nearest the top plate fell to about -0.75 V during a full-scale conversion and turned its reset switch on. Each dither branch is now one unit to the top plate over a capacitive divider (three units to VSS and four to the driver for half an LSB, five and two for a quarter), and the inner node stays above -0.13 V.
+
+Operating point of a floating top plate
+   The DAC top plate, held only by capacitors and an open switch, made the operating point fail with NaN in the block benches. The block benches add a 1 Tohm shunt from every node (``rshunt``). The fallback operating point had also left a drift of 16 uV/ns on the top plate.
+
+Comparator
+----------
+
+Nonlinear input capacitance
+   With its tail floating in reset, the comparator's input pair loaded the top plate with a capacitance that moved with the input, and the MSB weight was 1.9 LSB wrong at fast_hot. A small NMOS now holds the tail at VSS in reset, and the error is 0.15 LSB.
+
+Offset that moves with common mode (open)
+   At 0.05 V common mode the PMOS input pair runs at about 0.6 V of overdrive and enters triode before the latch regenerates, so latch mismatch dominates the offset. Five mismatch samples at tt give offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV and 2.0 ns at slow_cold. The shipped 12u/0.2u pair (attempt 3) resolves in 1.4 ns at slow_cold but keeps the large shift. A double-tail comparator, whose integration stops near the NMOS threshold, is the next candidate. The row ``comparator_offset_shift`` stays open.
+
+Core
+----
+
+Carry steps of the delay line
+   With gates of one size on every bank, the carry from code 15 to code 16 gave a step of 3.9 ps, because the switch gates added load in proportion to their number rather than to the bank's caps. Each bank's switch now scales with its number of units, and every bank carries dummy gates so that the gate load seen by the line does not change with the code.
+
+Starving mirror in triode
+   The switch in series with the starving mirror took too much of the drain voltage, and the mirror left saturation before the ramp reached the trip point. The switch is now 8 um wide and leaves the mirror about 0.35 V at the trip point.
+
+Insertion delay
+   The first line, with an inverter and a NAND in front of the starved stage, had 0.52 ns of insertion delay at tt. Track gates of NOR3 cells that take CLKS straight in cut it to 0.38 ns at slow_cold and 0.28 ns at tt.
+
+Bias stall at slow_cold
+   After power-down release the mirror gates stalled below their final level at slow_cold, because both halves of the pass gate sit near threshold at mid-rail there. The pass gate is now wide, and a 100 fF cap on the diode node recharges the mirror gates at wake-up. Wakeup settles in about 90 ns at every corner.
+
+Trim changes during an edge
+   A trim code that changed within the line's edge gave a pulse of the wrong width. The delay bench and the controller move the trim 1 ns after the CLKS edge, while both track signals are steady.
+
+Floating nodes in the core bench
+   The unit caps between switched banks float when a bank is off, and the core bench found no operating point. The delay and wakeup benches add a 1 Gohm shunt on every node (``rshunt``), and run at trtol 3 so that the edges of the line are placed to within a fraction of a picosecond.
+
+Unit gate mismatch (open)
+   With five mismatch seeds the largest step reaches 3.63 ps at slow_cold, seed 1, against 3 ps. The bank switches are minimum-length NMOS whose threshold mismatch moves the charge each unit adds. The row ``trim_step`` stays open until the switches are resized.
+
+SAR logic and controller
+------------------------
+
+Controller never reset in co-simulation
+   Icarus sees its inputs only when one of them changes after time zero, so an RST_N held low from time zero and released before any clock edge was never seen. The benches hold RST_N low across a CLK edge.
+
+Dither advancing twice a step
+   The 0.4 V and 0.8 V thresholds of the input bridge produce an unknown level during a transition, and Icarus counted 0 to x and x to 1 as two rising edges. CLK and RST_N now pass through their own bridge with one threshold at half the supply.
+
+Register-based sequencer too heavy to simulate
+   The first SAR logic held 43 flip-flops a channel (1,428 transistors), and the whole converter took 42 ms for each Newton iteration. The sequencer is now a six-stage Johnson counter, the decisions sit in set-reset latches of NAND gates, and the output register is ten latches, for about 800 transistors a channel. The comparator clock also stops after the 11th comparison.
+
+Settling at slow_cold with the register-based logic
+   Two registers between VALID and the DAC left 4.73 ns for settling at slow_cold, under the 5 ns planned. The latch-based logic sets the DAC switch from the comparator output through one gate and one latch.
+
+Whole converter
+---------------
+
+No operating point
+   ngspice finds no DC solution for the whole converter, neither with gmin nor source stepping nor a 1 Tohm shunt on every node. The whole-circuit decks start from zero with ``uic`` and ramp the supplies over the first 5 ns, before reset is released.
+
+Simulation time far over the plan
+   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion, and a run costs about 1.6 processor seconds per simulated nanosecond at the final tolerances. Four changes bring each whole-circuit run under 30 minutes. The SAR logic was slimmed (above). The decks run at reltol 1e-3 with a charge tolerance of 0.1 pC. A 300 ns run at tt then takes 472 s, against 670 s at reltol 1e-3 alone, while the lean circuit's 200 ns pilot at reltol 1e-4 took 1,217 s. The sine record is converted in four segments of eight samples, each its own run from reset with the tone's phase set so that the segments join into one coherent record. The sign bench runs its two trim codes as two runs. Trapezoidal integration alone took 506 s for the same 300 ns. With the loose charge tolerance it stopped with a time step too small while the supplies ramped. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent.
+
+Time step too small in long records
+   Runs of 670 ns stopped with a time step too small at 120 to 340 ns, with gear and a loose charge tolerance as with trapezoidal integration. The same segment stopped at the same instant, 119.77 ns, with trapezoidal integration at trtol 3 and after the behavioural code probes were taken out of the analysis. A 1 Gohm shunt on every node (``rshunt``) carried it through. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step.
+
+Time reversal in the co-simulation
+   With trapezoidal integration, ngspice rejected a step just after a CLKS edge had reached the controller, and the Icarus shim printed a time reversal error of about 6 ps. The controller has no delays, so its time precision is now 100 ps, and such a step is no longer a reversal.
+
+SINAD short of the typical-corner row (open)
+   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB, while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open.

@@ -1,0 +1,84 @@
+"""Sign bench measurement tests"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import sign  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def samples(name):
+    return sign.read_samples(os.path.join(CASES, name), 1.2)
+
+
+def test_reads_levels_and_trim_codes():
+    table = samples("sign_samples_good.txt")
+    assert len(table["code"]) == 42
+    assert table["trim"][0] == 14 and table["trim"][41] == 18
+    assert table["invert"][9] == 0 and table["invert"][10] == 1
+    assert table["dir"][20] == 1 and table["dir"][40] == 0
+
+
+def test_decisions_of_a_known_record():
+    # Step 1 adds 10 codes at INVERT low, step 2 removes 6 codes at INVERT low.
+    table = samples("sign_samples_good.txt")
+    assert sign.step_decision(table, 2) == (10, 0, 14, 1)
+    assert sign.step_decision(table, 22) == (-6, 1, 18, 0)
+
+
+def test_margin_takes_the_worse_decision_in_either_order():
+    assert sign.margin(10, -6) == pytest.approx(1.5)
+    assert sign.margin(6, -10) == pytest.approx(1.5)
+    assert sign.margin(-2, -10) == pytest.approx(-0.5)
+    assert sign.margin(10, 2) == pytest.approx(-0.5)
+
+
+def test_direction_must_follow_the_sign_of_d():
+    sign.check_direction(3, 1, 2)
+    sign.check_direction(0, 1, 2)
+    sign.check_direction(-3, 0, 22)
+    with pytest.raises(sign.SignError, match="DIR is 0"):
+        sign.check_direction(3, 0, 2)
+    with pytest.raises(sign.SignError, match="DIR is 1"):
+        sign.check_direction(-3, 1, 22)
+
+
+def test_wrong_direction_in_a_record_is_caught():
+    table = samples("sign_samples_wrong_dir.txt")
+    difference, _, _, direction = sign.step_decision(table, 22)
+    with pytest.raises(sign.SignError):
+        sign.check_direction(difference, direction, 22)
+
+
+def test_trim_parameters_bit_by_bit():
+    assert sign.trim_parameters(14) == ".param trim0=0 trim1=1 trim2=1 trim3=1 trim4=0"
+    assert sign.trim_parameters(18) == ".param trim0=0 trim1=1 trim2=0 trim3=0 trim4=1"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sign_samples_missing.txt", "no sample file"),
+    ("sign_samples_header.txt", "header"),
+    ("sign_samples_failed.txt", "failed measure"),
+    ("sign_samples_text.txt", "not numeric"),
+])
+def test_rejects_bad_records(name, message):
+    with pytest.raises(sign.SignError, match=message):
+        samples(name)
+
+
+def test_rejects_a_short_record():
+    table = samples("sign_samples_good.txt")
+    short = {key: value[:30] for key, value in table.items()}
+    with pytest.raises(sign.SignError, match="ends before"):
+        sign.step_decision(short, 22)
+
+
+def test_rejects_a_step_without_an_invert_change():
+    table = samples("sign_samples_good.txt")
+    table["invert"][:] = 0
+    with pytest.raises(sign.SignError, match="INVERT"):
+        sign.step_decision(table, 2)

@@ -1,0 +1,63 @@
+"""ngspice run helper tests"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import spice_run  # noqa: E402
+
+GOOD = """divider
+V1 in 0 1
+R1 in out 1k
+R2 out 0 3k
+.control
+op
+echo "out $&v(out)" > out.txt
+.endc
+.end
+"""
+
+
+def test_runs_decks_at_once(tmp_path):
+    runs = [(str(tmp_path / name), name, GOOD) for name in ("first", "second")]
+    spice_run.run_decks(runs)
+    for name in ("first", "second"):
+        words = (tmp_path / name / "out.txt").read_text().split()
+        assert float(words[1]) == pytest.approx(0.75)
+
+
+def test_a_failed_deck_fails_the_runs(tmp_path):
+    broken = GOOD.replace("R2 out 0 3k", "R2 out 0 3k\nX1 out nowhere missing_cell")
+    runs = [(str(tmp_path / "good"), "good", GOOD), (str(tmp_path / "broken"), "broken", broken)]
+    with pytest.raises(spice_run.RunError, match="broken"):
+        spice_run.run_decks(runs)
+
+
+def test_deck_text_places_the_header_first(tmp_path):
+    template = tmp_path / "template.sp"
+    template.write_text("title line\n.end\n")
+    text = spice_run.deck_text(str(template), "/project", "/h.spice", "/n.spice", ".param a=1")
+    assert text.splitlines() == ["title line", ".include /h.spice", ".include /n.spice", ".param a=1",
+                                 ".end"]
+
+
+def test_project_includes_are_inlined(tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "outer.inc").write_text(".include $ROOT/bench/inner.inc\nR1 in out 1k\n")
+    (tmp_path / "bench" / "inner.inc").write_text(".model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    template = tmp_path / "template.sp"
+    template.write_text("title\n.include $ROOT/bench/outer.inc\n.include /elsewhere/kit.lib\n.end\n")
+    text = spice_run.deck_text(str(template), str(tmp_path), "/h.spice", "/n.spice")
+    assert f'sim_args=["{tmp_path}/build/x.vvp"]' in text
+    assert "R1 in out 1k" in text
+    assert ".include /elsewhere/kit.lib" in text
+    assert "$ROOT" not in text and "outer.inc" not in text
+
+
+def test_a_missing_include_fails(tmp_path):
+    template = tmp_path / "template.sp"
+    template.write_text("title\n.include $ROOT/bench/absent.inc\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        spice_run.deck_text(str(template), str(tmp_path), "/h.spice", "/n.spice")

@@ -1,0 +1,91 @@
+# WILCA
+
+WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
+
+This is the first cut. Every block is built on transistors at the schematic level and converts at every corner. The core is not drawn yet, and the behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
+
+## Block diagram
+
+```
+VINP/VINN ──┬── channel 0: bootstrap x2 → cdac x2 → comparator → sar_logic ── CODE0[9:0] ──┐
+            └── channel 1: bootstrap x2 → cdac x2 → comparator → sar_logic ── CODE1[9:0] ──┤
+                     ▲ TRKD0        ▲ DITHER       ▲ TRKD1                                  │
+CLKS ─ phase_gen ─ TRK0 → delay_line (code 16)     │                     PHASE ────────────┤
+                 └ TRK1 → delay_line (TRIM1) ──────┘                                        ▼
+IBIAS ─ bias ─ starving current to both lines                  wilca_ctrl (SystemVerilog)
+CLKB ─ phase_gen ─ CLKBG ─ both sar_logic blocks   DOUT[11:0], INVERT, CAL_DONE, CAL_ERR,
+core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
+```
+
+## Results
+
+The figures below come from the schematic netlists, from `signoff sim` runs of each bench made while the design was built (nominal devices unless the row says mismatch). The sine figures are from the run at tt with trapezoidal integration at reltol 1e-3. The last CI run prints the same rows at every corner. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 54.25 dB | | | not met |
+| sine_every_corner | at least 54 dB | 54.25 dB | from CI | from CI | |
+| active_power (VDD 160.8, VREF 11.6, IBIAS 5.4 uW) | at most 500 uW | 177.9 uW | | | met, controller not included |
+| sign_decision, margin | at least 0.25 LSB | from CI | from CI | from CI | |
+| trim_range, five mismatch samples | at least 25 ps | | 34.9 ps | | met at slow_cold |
+| trim_step, five mismatch samples | at most 3 ps | | 4.33 ps | | not met |
+| trim_monotonic, five mismatch samples | at least 0.1 ps | | 1.75 ps | | met at slow_cold |
+| trim range, step and insertion, nominal | | 33.8, 2.46, 0.284 | 35.6, 2.66, 0.378 | 31.8, 2.17, 0.233 | ps, ps, ns |
+| wakeup | at most 300 ns | 90.3 ns | 90.4 ns | 90.3 ns | met |
+| powerdown_current at 70 C (stretch) | at most 2 uA | | | 1.52 uA | met at fast_hot |
+| bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
+| bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
+| cdac_parasitic | at most 5 % | 2.95 | 2.69 | 3.26 | met |
+| cdac_msb_weight | within 0.5 LSB | 0.010 | -0.007 | 0.148 | met |
+| cdac_settling | at most 5 ns | 1.81 | 2.45 | 1.30 | met |
+| cdac dither, quarter and half LSB | 0.2 to 0.3, 0.4 to 0.6 | 0.247, 0.494 | | | met at every corner |
+| comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.15 to 19.5 mV | | | not met |
+| sar_logic_errors | 0 | 0 | | | |
+
+The behavioural model rows (residual skew, spur, SNDR), the model's agreement with the core, and the controller's bench, reset test and flow rows are not built yet.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its d_cosim code model, Icarus Verilog and Python 3 with pip. The project's sign-off command `signoff` must be on the path. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+
+Set up the Python packages and run the main job, the whole converter on transistors at the typical corner, which writes its spectrum to `doc/sine_spectrum.png`:
+
+```
+make setup
+make sine
+```
+
+Run the tests of the measurement code and the controller with:
+
+```
+make test
+```
+
+`make signoff` runs every check of `signoff/wilca.toml`. `.ci/run` does what CI does. It installs the packages, builds from source, runs `signoff run` whole, prints `signoff/pending` and runs the tests.
+
+## Simulation time
+
+The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.5 us per Newton iteration on the build machine. The clock edges set the density of time points, so a run costs about the same per simulated nanosecond in reset as in conversion.
+
+| Run | Tolerances | Simulated | Processor time |
+|---|---|---|---|
+| 200 ns pilot, first cut with a register-based SAR logic | gear, reltol 1e-4 | 200 ns | 28 min |
+| 200 ns pilot, latch-based SAR logic | gear, reltol 1e-4 | 200 ns | 20 min |
+| profile, latch-based SAR logic | gear, reltol 1e-3 | 300 ns | 11.2 min |
+| profile, latch-based SAR logic | trapezoidal, reltol 1e-3 | 300 ns | 8.4 min |
+| sine segment, eight samples, at tt | trapezoidal, reltol 1e-3, 1 Gohm shunt | 670 ns | 22.4 to 23.1 min |
+
+The whole-circuit decks run trapezoidal integration at reltol 1e-3 with a 1 Gohm shunt on every node. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. A sign run simulates 1.15 us and is expected to take about 40 minutes, over the 30 minutes planned for a whole-circuit run.
+
+CI_TIME
+
+## Repository
+
+| Folder | Content |
+|---|---|
+| circuits/ | one subcircuit a file, and the levels channel, core and wilca_analog |
+| rtl/ | the controller, wilca_ctrl.sv |
+| bench/ | testbench decks, the co-simulation wrapper of the controller and the measurement scripts |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| tests/ | tests of the measurement code and the controller, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | the design review, the design failures and plots |
