@@ -8,17 +8,19 @@
 
 * Whole-circuit tolerances
 * Keep trtol at its default, which ngspice otherwise cuts to 1 for the controller's XSPICE devices.
-* Trapezoidal integration at reltol 1e-3 takes less than a third of the time of gear at reltol 1e-4.
-* Without a 1 Gohm shunt on every node it can stop with a time step too small within a conversion.
-* The shunt's gain error on a DAC top plate is below 0.01 percent over a conversion.
-.option xtrtol=7 reltol=1e-3 method=trap rshunt=1e9
+* Gear at reltol 1e-3 takes less than half the time of reltol 1e-4. Trapezoidal integration is a
+* quarter faster still but stopped with a time step too small within conversions at every corner.
+* A 1 Gohm shunt on every node eases convergence, with a gain error on a DAC top plate below 0.01
+* percent over a conversion.
+.option xtrtol=7 reltol=1e-3 method=gear rshunt=1e9
 
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with
-* uic and the supplies ramp up over the first 5 ns, before reset is released.
-VDD vdd 0 pwl(0 0 5n {vdd})
-VDDL vddl 0 pwl(0 0 5n {vdd})
-VREFS vrefsource 0 pwl(0 0 5n {vref})
+* uic and the supplies ramp up over the first 10 ns, before reset is released. A 5 ns ramp stopped
+* with a time step too small at fast_hot.
+VDD vdd 0 pwl(0 0 10n {vdd})
+VDDL vddl 0 pwl(0 0 10n {vdd})
+VREFS vrefsource 0 pwl(0 0 10n {vref})
 RREF vrefsource vref 10
 IBIAS 0 ibias 10u
 
@@ -31,7 +33,7 @@ RCLKB clkbsource clkb 50
 * Reset
 * RST_N rises and falls once after time zero, because Icarus sees an input only when it changes.
 * It is released while CLKS is low, so edge 0 at 25 ns is channel 0's.
-VRST rstsource 0 pwl(0 0 4n 0 4.1n {0.9*vdd} 4.5n {0.9*vdd} 4.6n 0 10n 0 10.1n {vdd})
+VRST rstsource 0 pwl(0 0 8n 0 8.1n {0.9*vdd} 8.5n {0.9*vdd} 8.6n 0 15n 0 15.1n {vdd})
 RRST rstsource rst_n 50
 VPD pdsource 0 {pd_level}
 RPD pdsource pd 50

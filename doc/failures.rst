@@ -55,7 +55,7 @@ Floating nodes in the core bench
    The unit caps between switched banks float when a bank is off, and the core bench found no operating point. The delay and wakeup benches add a 1 Gohm shunt on every node (``rshunt``), and run at trtol 3 so that the edges of the line are placed to within a fraction of a picosecond.
 
 Unit gate mismatch (open)
-   With five mismatch seeds the largest step reaches 3.63 ps at slow_cold, seed 1, against 3 ps. The bank switches are minimum-length NMOS whose threshold mismatch moves the charge each unit adds. The row ``trim_step`` stays open until the switches are resized.
+   With five mismatch samples at slow_cold the largest step reaches 4.33 ps (sample 5) against 3 ps, and three of the five samples are over. The bank switches are minimum-length NMOS whose threshold mismatch moves the charge each unit adds. The row ``trim_step`` stays open until the switches are resized.
 
 SAR logic and controller
 ------------------------
@@ -79,13 +79,13 @@ No operating point
    ngspice finds no DC solution for the whole converter, neither with gmin nor source stepping nor a 1 Tohm shunt on every node. The whole-circuit decks start from zero with ``uic`` and ramp the supplies over the first 5 ns, before reset is released.
 
 Simulation time far over the plan
-   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion, and a run costs about 1.6 processor seconds per simulated nanosecond at the final tolerances. Four changes bring each whole-circuit run under 30 minutes. The SAR logic was slimmed (above). The decks run at reltol 1e-3 with a charge tolerance of 0.1 pC. A 300 ns run at tt then takes 472 s, against 670 s at reltol 1e-3 alone, while the lean circuit's 200 ns pilot at reltol 1e-4 took 1,217 s. The sine record is converted in four segments of eight samples, each its own run from reset with the tone's phase set so that the segments join into one coherent record. The sign bench runs its two trim codes as two runs. Trapezoidal integration alone took 506 s for the same 300 ns. With the loose charge tolerance it stopped with a time step too small while the supplies ramped. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent.
+   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in four segments of eight samples, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 40 minutes, over the 30 minutes planned. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent.
 
-Time step too small in long records
-   Runs of 670 ns stopped with a time step too small at 120 to 340 ns, with gear and a loose charge tolerance as with trapezoidal integration. The same segment stopped at the same instant, 119.77 ns, with trapezoidal integration at trtol 3 and after the behavioural code probes were taken out of the analysis. A 1 Gohm shunt on every node (``rshunt``) carried it through. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step.
+Time step too small with trapezoidal integration
+   Trapezoidal integration at reltol 1e-3 took 506 s for the 300 ns that gear takes in 670 s, but in CI it stopped with a time step too small in conversions at every corner, and during the supply ramp at fast_hot. A 1 Gohm shunt on every node (``rshunt``) carried one such segment through, not all of them. The decks now run gear with the shunt, and the supplies ramp over 10 ns, which carried the fast_hot start through where 5 ns did not. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step, so no behavioural source jumps during the analysis.
 
 Time reversal in the co-simulation
    With trapezoidal integration, ngspice rejected a step just after a CLKS edge had reached the controller, and the Icarus shim printed a time reversal error of about 6 ps. The controller has no delays, so its time precision is now 100 ps, and such a step is no longer a reversal.
 
 SINAD short of the typical-corner row (open)
-   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB, while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open.
+   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB (trapezoidal integration at reltol 1e-3), while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open.

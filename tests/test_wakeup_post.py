@@ -10,25 +10,17 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import delay_post  # noqa: E402
 import wakeup_post  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(__file__))
+from logic_waves import VDD  # noqa: E402
+from logic_waves import waveform as logic_waveform  # noqa: E402
+
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-VDD = 1.2
-EDGE = 20e-12
 RELEASE = 135e-9
 END = 1000e-9
 
 
 def waveform(falls, rises, start_high):
-    """Return corner times and levels of a logic signal with 20 ps ramps."""
-    events = sorted([(time, 0.0) for time in falls] + [(time, VDD) for time in rises])
-    level = VDD if start_high else 0.0
-    times, values = [0.0], [level]
-    for time, target in events:
-        times += [time - EDGE / 2, time + EDGE / 2]
-        values += [level, target]
-        level = target
-    times.append(END)
-    values.append(level)
-    return np.array(times), np.array(values)
+    return logic_waveform(falls, rises, start_high, END)
 
 
 def core(prefix, skews_ps, missing=()):

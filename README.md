@@ -2,7 +2,7 @@
 
 WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
 
-This is the first cut. Every block is built on transistors at the schematic level and converts at every corner. The core is not drawn yet, and the behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
+This is the first cut. Every block is built on transistors at the schematic level, and the whole converter converts a sine with its controller in co-simulation. It does not yet reach the 57 dB of the typical-corner sine row. The core is not drawn yet, and the behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
 
 ## Block diagram
 
@@ -73,11 +73,12 @@ The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.
 | 200 ns pilot, latch-based SAR logic | gear, reltol 1e-4 | 200 ns | 20 min |
 | profile, latch-based SAR logic | gear, reltol 1e-3 | 300 ns | 11.2 min |
 | profile, latch-based SAR logic | trapezoidal, reltol 1e-3 | 300 ns | 8.4 min |
-| sine segment, eight samples, at tt | trapezoidal, reltol 1e-3, 1 Gohm shunt | 670 ns | 22.4 to 23.1 min |
+| sine segment, eight samples, at tt | trapezoidal, reltol 1e-3 | 670 ns | 22.4 to 23.1 min |
+SEGMENT_ROWS
 
-The whole-circuit decks run trapezoidal integration at reltol 1e-3 with a 1 Gohm shunt on every node. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. A sign run simulates 1.15 us and is expected to take about 40 minutes, over the 30 minutes planned for a whole-circuit run.
+The whole-circuit decks run gear at reltol 1e-3 with a 1 Gohm shunt on every node. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. A sign run simulates 1.15 us and is expected to take about 40 minutes, over the 30 minutes planned for a whole-circuit run.
 
-CI_TIME
+The one CI run of this configuration so far used trapezoidal integration. It was stopped after 45 minutes on 8 cores, because sine segments had failed at every corner, so no CI wall time is known yet. Its whole-circuit work adds up to roughly 1,000 processor minutes with gear, so CI on 8 cores needs about two hours, over the 30 minutes aimed at and at the 120-minute limit.
 
 ## Repository
 
