@@ -16,4 +16,6 @@ Xchannel0 VINP VINN TRKD0 CLKBG DITHER1 DITHER0
 Xchannel1 VINP VINN TRKD1 CLKBG DITHER1 DITHER0
 + CODE1_9 CODE1_8 CODE1_7 CODE1_6 CODE1_5 CODE1_4 CODE1_3 CODE1_2 CODE1_1 CODE1_0
 + VREF VDD VSS channel
+* Reference decoupling
+XCVREF VREF VSS cap_cmim w=31u l=31u $ about 2 pF of reference decoupling, without which the pin holds only junctions behind its 10 ohm feed
 .ends wilca_analog

@@ -19,20 +19,20 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-The figures below come from the schematic netlists, from `signoff sim` runs of each bench made while the design was built (nominal devices unless the row says mismatch). The sine figures are from the run at tt with trapezoidal integration at reltol 1e-3. The last CI run prints the same rows at every corner. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+The figures below come from the schematic netlists, from `signoff sim` runs of each bench made while the design was built, with nominal devices unless the row says mismatch. The whole-circuit figures are from runs with gear at reltol 1e-3, the final settings. No CI run with these settings has finished yet. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 54.25 dB | | | not met |
-| sine_every_corner | at least 54 dB | 54.25 dB | from CI | from CI | |
-| active_power (VDD 160.8, VREF 11.6, IBIAS 5.4 uW) | at most 500 uW | 177.9 uW | | | met, controller not included |
-| sign_decision, margin | at least 0.25 LSB | from CI | from CI | from CI | |
+| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 51.96 dB | | | not met |
+| sine_every_corner | at least 54 dB | 51.96 dB | not run whole | 48.65 dB | not met |
+| active_power (VDD 161.5, VREF 11.1, IBIAS 5.4 uW) | at most 500 uW | 178.0 uW | | 230.4 uW | met at tt, controller not included |
+| sign_decision, margin (D at code - 2 and + 2: 1.75 and -3.75 LSB) | at least 0.25 LSB | 1.75 LSB | not run | not run | met at tt |
 | trim_range, five mismatch samples | at least 25 ps | | 34.9 ps | | met at slow_cold |
 | trim_step, five mismatch samples | at most 3 ps | | 4.33 ps | | not met |
 | trim_monotonic, five mismatch samples | at least 0.1 ps | | 1.75 ps | | met at slow_cold |
 | trim range, step and insertion, nominal | | 33.8, 2.46, 0.284 | 35.6, 2.66, 0.378 | 31.8, 2.17, 0.233 | ps, ps, ns |
 | wakeup | at most 300 ns | 90.3 ns | 90.4 ns | 90.3 ns | met |
-| powerdown_current at 70 C (stretch) | at most 2 uA | | | 1.52 uA | met at fast_hot |
+| powerdown_current at 70 C (stretch) | at most 2 uA | | | 1.52 uA | met at fast_hot, run with trapezoidal integration |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
 | cdac_parasitic | at most 5 % | 2.95 | 2.69 | 3.26 | met |
@@ -40,9 +40,11 @@ The figures below come from the schematic netlists, from `signoff sim` runs of e
 | cdac_settling | at most 5 ns | 1.81 | 2.45 | 1.30 | met |
 | cdac dither, quarter and half LSB | 0.2 to 0.3, 0.4 to 0.6 | 0.247, 0.494 | | | met at every corner |
 | comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.15 to 19.5 mV | | | not met |
-| sar_logic_errors | 0 | 0 | | | |
+| sar_logic_errors | 0 | 0 | | | met at tt |
 
 The behavioural model rows (residual skew, spur, SNDR), the model's agreement with the core, and the controller's bench, reset test and flow rows are not built yet.
+
+![Spectrum of the 32-sample record at tt](doc/sine_spectrum.png)
 
 ## Getting started
 
@@ -74,11 +76,14 @@ The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.
 | profile, latch-based SAR logic | gear, reltol 1e-3 | 300 ns | 11.2 min |
 | profile, latch-based SAR logic | trapezoidal, reltol 1e-3 | 300 ns | 8.4 min |
 | sine segment, eight samples, at tt | trapezoidal, reltol 1e-3 | 670 ns | 22.4 to 23.1 min |
-SEGMENT_ROWS
+| sine segment, eight samples, at tt | gear, reltol 1e-3 | 620 ns | 26.2 to 26.9 min |
+| sine segment, eight samples, at fast_hot | gear, reltol 1e-3 | 620 ns | 26.5 to 27.0 min |
+| sine segment, eight samples, at slow_cold | gear, reltol 1e-3 | 620 ns | 28.4 to 29.0 min |
+| sign run, one trim code, at tt | gear, reltol 1e-3 | 1.15 us | 49.5 and 50.1 min |
 
-The whole-circuit decks run gear at reltol 1e-3 with a 1 Gohm shunt on every node. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. A sign run simulates 1.15 us and is expected to take about 40 minutes, over the 30 minutes planned for a whole-circuit run.
+The whole-circuit decks run gear at reltol 1e-3 with a 1 Gohm shunt on every node. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes, over the 30 minutes planned for a whole-circuit run.
 
-The one CI run of this configuration so far used trapezoidal integration. It was stopped after 45 minutes on 8 cores, because sine segments had failed at every corner, so no CI wall time is known yet. Its whole-circuit work adds up to roughly 1,000 processor minutes with gear, so CI on 8 cores needs about two hours, over the 30 minutes aimed at and at the 120-minute limit.
+The one CI run of this configuration so far used trapezoidal integration. It was stopped after 45 minutes on 8 cores, because sine segments had failed at every corner, so no CI wall time is known yet. With gear, the benches add up to roughly 1,000 processor minutes, so CI on 8 cores needs about two hours, over the 30 minutes aimed at and at the 120-minute limit.
 
 ## Repository
 
