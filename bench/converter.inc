@@ -10,9 +10,7 @@
 * Keep trtol at its default, which ngspice otherwise cuts to 1 for the controller's XSPICE devices.
 * Gear at reltol 1e-3 takes less than half the time of reltol 1e-4. Trapezoidal integration is a
 * quarter faster still but stopped with a time step too small within conversions at every corner.
-* A 1 Gohm shunt on every node eases convergence, with a gain error on a DAC top plate below 0.01
-* percent over a conversion.
-.option xtrtol=7 reltol=1e-3 method=gear rshunt=1e9
+.option xtrtol=7 reltol=1e-3 method=gear
 
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with

@@ -25,14 +25,14 @@ The figures below come from the schematic netlists, from `signoff sim` runs of e
 |---|---|---|---|---|---|
 | sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 51.96 dB | | | not met |
 | sine_every_corner | at least 54 dB | 51.96 dB | not run whole | 48.65 dB | not met |
-| active_power (VDD 161.5, VREF 11.1, IBIAS 5.4 uW) | at most 500 uW | 178.0 uW | | 230.4 uW | met at tt, controller not included |
+| active_power (VDD 161.5, VREF 11.1, IBIAS 5.4 uW) | at most 500 uW | 178.0 uW | | 230.4 uW | met at tt, controller not included, about 3 uW of it drawn by the 1 Gohm node shunts |
 | sign_decision, margin (D at code - 2 and + 2: 1.75 and -3.75 LSB) | at least 0.25 LSB | 1.75 LSB | not run | not run | met at tt |
 | trim_range, five mismatch samples | at least 25 ps | | 34.9 ps | | met at slow_cold |
 | trim_step, five mismatch samples | at most 3 ps | | 4.33 ps | | not met |
 | trim_monotonic, five mismatch samples | at least 0.1 ps | | 1.75 ps | | met at slow_cold |
 | trim range, step and insertion, nominal | | 33.8, 2.46, 0.284 | 35.6, 2.66, 0.378 | 31.8, 2.17, 0.233 | ps, ps, ns |
 | wakeup | at most 300 ns | 90.3 ns | 90.4 ns | 90.3 ns | met |
-| powerdown_current at 70 C (stretch) | at most 2 uA | | | 1.52 uA | met at fast_hot, run with trapezoidal integration |
+| powerdown_current at 70 C (stretch) | at most 2 uA | 1.24 uA | 0.17 uA | 1.52 uA | met |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
 | cdac_parasitic | at most 5 % | 2.95 | 2.69 | 3.26 | met |
@@ -81,7 +81,7 @@ The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.
 | sine segment, eight samples, at slow_cold | gear, reltol 1e-3 | 620 ns | 28.4 to 29.0 min |
 | sign run, one trim code, at tt | gear, reltol 1e-3 | 1.15 us | 49.5 and 50.1 min |
 
-The whole-circuit decks run gear at reltol 1e-3 with a 1 Gohm shunt on every node. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes, over the 30 minutes planned for a whole-circuit run.
+The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes, over the 30 minutes planned for a whole-circuit run.
 
 The one CI run of this configuration so far used trapezoidal integration. It was stopped after 45 minutes on 8 cores, because sine segments had failed at every corner, so no CI wall time is known yet. With gear, the benches add up to roughly 1,000 processor minutes, so CI on 8 cores needs about two hours, over the 30 minutes aimed at and at the 120-minute limit.
 
