@@ -91,4 +91,4 @@ Time reversal in the co-simulation
    With trapezoidal integration, ngspice rejected a step just after a CLKS edge had reached the controller, and the Icarus shim printed a time reversal error of about 6 ps. The controller has no delays, so its time precision is now 100 ps, and such a step is no longer a reversal.
 
 SINAD short of the typical-corner row (open)
-   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB (trapezoidal integration at reltol 1e-3), while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open. With gear at reltol 1e-3 and the VREF decoupling the same record gives 51.96 dB at tt, so the figure moves by 2.3 dB with the integration method alone. At fast_hot the same bench with gear gives 48.65 dB, with misses of up to 2.1 LSB and an interleaving spur of -63.7 dBc. The sampling switch leaks 15 nA at fast_hot with 0.9 V across it in hold, which moves a top plate by about 0.8 mV over a conversion, so leakage explains part of the fast_hot loss but not the loss at tt, where the switch leaks 0.44 nA.
+   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB (trapezoidal integration at reltol 1e-3), while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open. With gear at reltol 1e-3 and the VREF decoupling the same record gives 51.96 dB at tt, so the figure moves by 2.3 dB with the integration method alone. At slow_cold it gives 52.69 dB, and at fast_hot 48.65 dB, with misses of up to 2.1 LSB and an interleaving spur of -63.7 dBc. The sampling switch leaks 15 nA at fast_hot with 0.9 V across it in hold, which moves a top plate by about 0.8 mV over a conversion, so leakage explains part of the fast_hot loss but not the loss at tt, where the switch leaks 0.44 nA.

@@ -24,7 +24,7 @@ The figures below come from the schematic netlists, from `signoff sim` runs of e
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 51.96 dB | | | not met |
-| sine_every_corner | at least 54 dB | 51.96 dB | not run whole | 48.65 dB | not met |
+| sine_every_corner | at least 54 dB | 51.96 dB | 52.69 dB | 48.65 dB | not met |
 | active_power (VDD 161.5, VREF 11.1, IBIAS 5.4 uW) | at most 500 uW | 178.0 uW | | 230.4 uW | met at tt, controller not included, about 3 uW of it drawn by the 1 Gohm node shunts |
 | sign_decision, margin (D at code - 2 and + 2: 1.75 and -3.75 LSB) | at least 0.25 LSB | 1.75 LSB | not run | not run | met at tt |
 | trim_range, five mismatch samples | at least 25 ps | | 34.9 ps | | met at slow_cold |
@@ -78,7 +78,7 @@ The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.
 | sine segment, eight samples, at tt | trapezoidal, reltol 1e-3 | 670 ns | 22.4 to 23.1 min |
 | sine segment, eight samples, at tt | gear, reltol 1e-3 | 620 ns | 26.2 to 26.9 min |
 | sine segment, eight samples, at fast_hot | gear, reltol 1e-3 | 620 ns | 26.5 to 27.0 min |
-| sine segment, eight samples, at slow_cold | gear, reltol 1e-3 | 620 ns | 28.4 to 29.0 min |
+| sine segment, eight samples, at slow_cold | gear, reltol 1e-3 | 620 ns | 30.6 to 31.3 min |
 | sign run, one trim code, at tt | gear, reltol 1e-3 | 1.15 us | 49.5 and 50.1 min |
 
 The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes, over the 30 minutes planned for a whole-circuit run.
