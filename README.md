@@ -81,7 +81,7 @@ The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.
 | sine segment, eight samples, at slow_cold | gear, reltol 1e-3 | 620 ns | 30.6 to 31.3 min |
 | sign run, one trim code, at tt | gear, reltol 1e-3 | 1.15 us | 49.5 and 50.1 min |
 
-The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes, over the 30 minutes planned for a whole-circuit run.
+The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in four segments of eight, each its own run from reset, and joins them into one coherent record. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes, and a sine segment at slow_cold just over 30, against the 30 minutes planned for a whole-circuit run.
 
 The one CI run of this configuration so far used trapezoidal integration. It was stopped after 45 minutes on 8 cores, because sine segments had failed at every corner, so no CI wall time is known yet. With gear, the benches add up to roughly 1,000 processor minutes, so CI on 8 cores needs about two hours, over the 30 minutes aimed at and at the 120-minute limit.
 
