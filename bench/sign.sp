@@ -4,11 +4,7 @@ WILCA whole converter, skew sign decision
 * decision reaches DIR at edge 22.
 .param pd_level=0 test_en_level={vdd} test_convert_level=0
 .include $ROOT/bench/converter.inc
-
-* Node shunt
-* A 1 Gohm shunt on every node eases convergence through the conversions. Its gain error on a DAC
-* top plate stays below 0.01 percent over a conversion, and it draws about 3 uA from VDD and VREF.
-.option rshunt=1e9
+.include $ROOT/bench/node_shunt.inc
 
 * Calibration tone, 110 MHz, 0.89 V peak differential, 30 degrees after its rising zero crossing
 * at channel 0's sampling instants, inverted while INVERT is high

@@ -3,11 +3,7 @@ WILCA whole converter, one segment of the sine record
 * places the segment's eight samples, taken at edges 2 to 9, in the record.
 .param pd_level=0 test_en_level=0 test_convert_level={vdd}
 .include $ROOT/bench/converter.inc
-
-* Node shunt
-* A 1 Gohm shunt on every node eases convergence through the conversions. Its gain error on a DAC
-* top plate stays below 0.01 percent over a conversion, and it draws about 3 uA from VDD and VREF.
-.option rshunt=1e9
+.include $ROOT/bench/node_shunt.inc
 
 * Record: 32 interleaved samples, 15 input cycles
 .param fin={15/32*20e6} amplitude=0.4456
