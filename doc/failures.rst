@@ -76,19 +76,22 @@ Whole converter
 ---------------
 
 No operating point
-   ngspice finds no DC solution for the whole converter, neither with gmin nor source stepping nor a 1 Tohm shunt on every node. The whole-circuit decks start from zero with ``uic`` and ramp the supplies over the first 5 ns, before reset is released.
+   ngspice finds no DC solution for the whole converter, neither with gmin nor source stepping nor a 1 Tohm shunt on every node. The whole-circuit decks start from zero with ``uic`` and ramp the supplies over the first 10 ns, before reset is released.
 
 Simulation time far over the plan
-   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in four segments of eight samples, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 40 minutes, over the 30 minutes planned. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent.
+   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in four segments of eight samples, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 50 minutes, over the 30 minutes planned, and a sine segment at slow_cold just over 30. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent.
 
 Time step too small with trapezoidal integration
    Trapezoidal integration at reltol 1e-3 took 506 s for the 300 ns that gear takes in 670 s, but in CI it stopped with a time step too small in conversions at every corner, and during the supply ramp at fast_hot. A 1 Gohm shunt on every node (``rshunt``) carried one such segment through, not all of them. The sine and sign decks now run gear with the shunt, and the supplies ramp over 10 ns, which carried the fast_hot start through where 5 ns did not. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. It also draws 3 to 3.7 uA from VDD and VREF, so the standby deck, whose figure is a current of about 1 uA, runs without it. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step, so no behavioural source jumps during the analysis.
 
 No decoupling on the reference
-   With gear, a slow_cold sine segment stopped with a time step too small, and ngspice named the node VREF. The node held only the DAC drivers' junctions behind the bench's 10 ohm feed. A 2 pF MIM cap now decouples VREF inside wilca_analog, and the same segment runs past that instant.
+   With gear, a slow_cold sine segment stopped with a time step too small, and ngspice named the node VREF. The node held only the DAC drivers' junctions behind the bench's 10 ohm feed. A 2 pF MIM cap now decouples VREF inside wilca_analog, and the same segment now runs to its end.
+
+Controller absent from the command benches
+   The first sine and sign runs as command benches loaded no controller, and ngspice reported that it could not open ``$root/build/ctrl/wilca_ctrl.vvp``. signoff fills in ``$ROOT`` only in the decks it writes itself, and ngspice expands it in an include line but not inside the d_cosim arguments. The command benches now inline every project include with ``$ROOT`` filled in, and a test checks the controller's path in the inlined text.
 
 Time reversal in the co-simulation
    With trapezoidal integration, ngspice rejected a step just after a CLKS edge had reached the controller, and the Icarus shim printed a time reversal error of about 6 ps. The controller has no delays, so its time precision is now 100 ps, and such a step is no longer a reversal.
 
 SINAD short of the typical-corner row (open)
-   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB (trapezoidal integration at reltol 1e-3), while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open. With gear at reltol 1e-3 and the VREF decoupling the same record gives 51.96 dB at tt, so the figure moves by 2.3 dB with the integration method alone. At slow_cold it gives 52.69 dB, and at fast_hot 48.65 dB, with misses of up to 2.1 LSB and an interleaving spur of -63.7 dBc. The sampling switch leaks 15 nA at fast_hot with 0.9 V across it in hold, which moves a top plate by about 0.8 mV over a conversion, so leakage explains part of the fast_hot loss but not the loss at tt, where the switch leaks 0.44 nA.
+   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB (trapezoidal integration at reltol 1e-3), while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open. With gear at reltol 1e-3 and the VREF decoupling the same record gives 51.96 dB at tt, so the figure moves by 2.3 dB between the two settings. At slow_cold it gives 52.69 dB, and at fast_hot 48.65 dB, with misses of up to 2.1 LSB and an interleaving spur of -63.7 dBc. The sampling switch leaks 15 nA at fast_hot with 0.9 V across it in hold, which moves a top plate by about 0.8 mV over a conversion, so leakage explains part of the fast_hot loss but not the loss at tt, where the switch leaks 0.44 nA.
