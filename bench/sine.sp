@@ -1,6 +1,7 @@
 WILCA whole converter, one segment of the sine record
 * bench/sine.py prepends the corner's header, the cells and the parameter tone_phase, which
-* places the segment's eight samples, taken at edges 2 to 9, in the record.
+* places the segment's sixteen samples, taken at edges 1 to 16, in the record. Edge 0 is left out
+* because channel 0 has had no hold phase to charge its boost capacitor before it.
 .param pd_level=0 test_en_level=0 test_convert_level={vdd}
 .include $ROOT/bench/converter.inc
 .include $ROOT/bench/node_shunt.inc
@@ -25,7 +26,7 @@ VTRIM0 test_trim0 0 0
 .save v(code0_9) v(code0_8) v(code0_7) v(code0_6) v(code0_5) v(code0_4) v(code0_3) v(code0_2) v(code0_1) v(code0_0)
 .save v(code1_9) v(code1_8) v(code1_7) v(code1_6) v(code1_5) v(code1_4) v(code1_3) v(code1_2) v(code1_1) v(code1_0)
 .save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.tran 1n 620n uic
+.tran 1n 970n uic
 
 .control
 run
@@ -49,8 +50,8 @@ let dout = dout + 4*(v(dout2) gt half) + 2*(v(dout1) gt half) + 1*(v(dout0) gt h
 * A failed measure leaves its sentinel of -1, which bench/sine.py rejects.
 echo "sample code word" > segment_samples.txt
 let k = 0
-while k < 8
-  let edge = k + 2
+while k < 16
+  let edge = k + 1
   let tread = 25.05e-9 + 50e-9 * edge + 90e-9
   let tdout = 25.05e-9 + 50e-9 * (edge + 2) + 40e-9
   let c0 = -1

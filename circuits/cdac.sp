@@ -57,24 +57,27 @@ XA0 TOP bottom0 cap_cmim w=1.14u l=1.14u
 XAX TOP VREF cap_cmim w=1.14u l=1.14u $ dummy unit, bottom plate held at VREF
 
 * Bottom-plate drivers
+* The comparator's tail edge kicks both top plates by about 60 mV for some 100 ps, faster than the
+* drivers of the large bits respond. A side whose drivers conduct less moves further, so drivers to VREF
+* weaker than those to VSS turned that common-mode kick into a differential error of up to 20 mV.
 XN8 bottom8 D8 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ settles the 545 fF bit to a quarter LSB in about 2 ns
-XP8 bottom8 D8 VREF VREF sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS for the weaker hole mobility
+XP8 bottom8 D8 VREF VREF sg13_lv_pmos w=7.2u l=0.13u as=2.45p ad=2.45p ps=15.08u pd=15.08u $ 1.8 times the NMOS, which matches their conductance within 10 percent at every corner
 XN7 bottom7 D7 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ halved with each bit down to the minimum
-XP7 bottom7 D7 VREF VREF sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP7 bottom7 D7 VREF VREF sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 XN6 bottom6 D6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP6 bottom6 D6 VREF VREF sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP6 bottom6 D6 VREF VREF sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XN5 bottom5 D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP5 bottom5 D5 VREF VREF sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP5 bottom5 D5 VREF VREF sg13_lv_pmos w=1.08u l=0.13u as=0.367p ad=0.367p ps=2.84u pd=2.84u
 XN4 bottom4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size from here down
-XP4 bottom4 D4 VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP4 bottom4 D4 VREF VREF sg13_lv_pmos w=0.54u l=0.13u as=0.184p ad=0.184p ps=1.76u pd=1.76u
 XN3 bottom3 D3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP3 bottom3 D3 VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP3 bottom3 D3 VREF VREF sg13_lv_pmos w=0.54u l=0.13u as=0.184p ad=0.184p ps=1.76u pd=1.76u
 XN2 bottom2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP2 bottom2 D2 VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2 bottom2 D2 VREF VREF sg13_lv_pmos w=0.54u l=0.13u as=0.184p ad=0.184p ps=1.76u pd=1.76u
 XN1 bottom1 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP1 bottom1 D1 VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1 bottom1 D1 VREF VREF sg13_lv_pmos w=0.54u l=0.13u as=0.184p ad=0.184p ps=1.76u pd=1.76u
 XN0 bottom0 D0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP0 bottom0 D0 VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP0 bottom0 D0 VREF VREF sg13_lv_pmos w=0.54u l=0.13u as=0.184p ad=0.184p ps=1.76u pd=1.76u
 
 * Dither branches
 * Each branch couples one unit to the top plate through a capacitive divider, so that its inner node moves
@@ -90,7 +93,7 @@ XHR half TRKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XHN1 half_drive DD1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, 4 units settle in well under 1 ns
 XHP1 half_drive DD1 VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XHN2 half_bottom half_drive VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ second inverter so that DD1 high lifts the plate
-XHP2 half_bottom half_drive VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHP2 half_bottom half_drive VREF VREF sg13_lv_pmos w=0.54u l=0.13u as=0.184p ad=0.184p ps=1.76u pd=1.76u
 
 * Quarter LSB: 1 unit to the top, 5 to VSS, 2 to the driver
 XQ1 TOP quarter cap_cmim w=1.14u l=1.14u
@@ -101,7 +104,7 @@ XQR quarter TRKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 XQN1 quarter_drive DD0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, 2 units settle in well under 1 ns
 XQP1 quarter_drive DD0 VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQN2 quarter_bottom quarter_drive VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XQP2 quarter_bottom quarter_drive VREF VREF sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XQP2 quarter_bottom quarter_drive VREF VREF sg13_lv_pmos w=0.54u l=0.13u as=0.184p ad=0.184p ps=1.76u pd=1.76u
 
 * Top-plate wiring
 CW TOP VSS 12f $ estimated wire load of the top plate to the switch and the comparator

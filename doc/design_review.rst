@@ -45,8 +45,8 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
    * - DR7
      - A 3.4 us whole-circuit record at reltol 1e-4 takes 20 to 60 minutes on one core.
      - Major
-     - A 200 ns pilot at the final tolerance sets the record length, each whole-circuit run stays under 30 minutes, and CI reports its wall time. The sine record runs as four segments of eight samples and the sign bench as two runs, each from reset.
-     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. A sign run takes about 40 minutes, so the budget is not met for it yet, and no CI run has finished with the final tolerances.
+     - A 200 ns pilot at the final tolerance sets the record length, each whole-circuit run stays under 30 minutes, and CI reports its wall time. The sine record runs as two segments of sixteen samples and the sign bench as two runs, each from reset.
+     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. A sign run takes 40 to 50 minutes and a sine segment about 40, so the budget is not met for either yet, and no CI run has finished with the final tolerances.
    * - DR8
      - The bootstrap rule "every terminal pair within VDD" cannot hold, because the switch's gate reaches VDD + VIN while its bulk is at VSS.
      - Minor

@@ -79,7 +79,7 @@ No operating point
    ngspice finds no DC solution for the whole converter, neither with gmin nor source stepping nor a 1 Tohm shunt on every node. The whole-circuit decks start from zero with ``uic`` and ramp the supplies over the first 10 ns, before reset is released.
 
 Simulation time far over the plan
-   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in four segments of eight samples, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 50 minutes, over the 30 minutes planned, and a sine segment at slow_cold just over 30. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent.
+   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in segments, first four of eight samples and now two of sixteen, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 50 minutes, over the 30 minutes planned, and a sine segment at slow_cold just over 30. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent.
 
 Time step too small with trapezoidal integration
    Trapezoidal integration at reltol 1e-3 took 506 s for the 300 ns that gear takes in 670 s, but in CI it stopped with a time step too small in conversions at every corner, and during the supply ramp at fast_hot. A 1 Gohm shunt on every node (``rshunt``) carried one such segment through, not all of them. The sine and sign decks now run gear with the shunt, and the supplies ramp over 10 ns, which carried the fast_hot start through where 5 ns did not. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. It also draws 3 to 3.7 uA from VDD and VREF, so the standby deck, whose figure is a current of about 1 uA, runs without it. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step, so no behavioural source jumps during the analysis.
@@ -93,5 +93,8 @@ Controller absent from the command benches
 Time reversal in the co-simulation
    With trapezoidal integration, ngspice rejected a step just after a CLKS edge had reached the controller, and the Icarus shim printed a time reversal error of about 6 ps. The controller has no delays, so its time precision is now 100 ps, and such a step is no longer a reversal.
 
+Comparator kickback turned into code errors
+   The comparator's tail edge kicks both DAC top plates up by about 60 mV for some 100 ps, which is faster than the drivers of the large bits respond. The drivers to VREF had twice the width of those to VSS but about half their conductance, so a side whose bottom plates sat at VREF moved further than a side whose plates sat at VSS. The common-mode kick became a differential error of about 20 mV against the side with fewer bits switched, and every decision within that margin went the wrong way. A conversion at tt ended 17 mV, or 9 LSB, from its input, with the sign of the error following the input's sign. The drivers to VREF are now 1.8 times the NMOS width, which matches their conductance within 10 percent at every corner, and the final residue of a conversion stays within 1.1 LSB at tt and slow_cold and within 2 LSB at fast_hot (200 ns runs of the whole circuit at reltol 1e-3). SINAD at tt rose from 51.96 dB to 54.02 dB.
+
 SINAD short of the typical-corner row (open)
-   The whole converter at tt gives 54.25 dB SINAD at 9.375 MHz and -1 dBFS against 57 dB (trapezoidal integration at reltol 1e-3), while an ideal 10-bit quantizer gives 60.5 dB on the same 32 samples. The codes miss a fitted sine by up to 1.3 LSB (0.63 LSB rms), and their third harmonic is the largest spur at -57.5 dBc. The record keeps the exact mirror symmetry of the input, so the error is deterministic. At 1.875 MHz the first eight samples miss their fit by 0.69 LSB rms as well, so the cause is not in the tracking. The comparator alone decides 0.25 mV correctly after 50 mV of the opposite sign, at reltol 1e-4 and at reltol 1e-3. A run of the first eight samples at gear and reltol 1e-4 gave codes up to 3 LSB away from the run at reltol 1e-3, with a larger misfit, so the accuracy of the whole-circuit simulation is in question too. The row ``sine_typical`` stays open. With gear at reltol 1e-3 and the VREF decoupling the same record gives 51.96 dB at tt, so the figure moves by 2.3 dB between the two settings. At slow_cold it gives 52.69 dB, and at fast_hot 48.65 dB, with misses of up to 2.1 LSB and an interleaving spur of -63.7 dBc. The sampling switch leaks 15 nA at fast_hot with 0.9 V across it in hold, which moves a top plate by about 0.8 mV over a conversion, so leakage explains part of the fast_hot loss but not the loss at tt, where the switch leaks 0.44 nA.
+   Before the kickback was found, the whole converter at tt gave 54.25 dB with trapezoidal integration and 51.96 dB with gear at reltol 1e-3, and the codes missed a fitted sine by 1 to 2 LSB at 1.875 MHz as well as at 9.375 MHz. After the driver balance it gives 54.02 dB at tt against 57 dB, with misses of up to 1.5 LSB (0.66 LSB rms) that do not follow a smooth curve of the input, while an ideal 10-bit quantizer gives 60.8 dB on the same samples. The kickback left at the last decisions is 0.5 to 5 mV at tt and 3 to 12 mV at fast_hot, where the drivers to VREF are the stronger ones (200 ns runs at reltol 1e-3). Further attempts did not remove it. Before the balance, MIM caps of 30 and 60 fF on the drains of the input pair delayed the decision and lowered the final residue from 21 mV to 13.5 and 10.4 mV (reltol 1e-4), and with the balanced drivers 60 fF left the final residues as they were. A tail switch of a quarter the width did not lower the error, before the balance or after it. Caps of 20 fF from each input to the comparator's reset node, which falls as the tail rises, halved the kick at fast_hot and doubled it at tt, and 10 fF did the same by less. An input pair of half the width lowered the kick by about a third at both corners, but its final residues at fast_hot were no smaller. A static preamplifier between the DAC and the comparator, switched off with the channel, is the next step. The rows ``sine_typical`` and ``sine_every_corner`` stay open.

@@ -18,15 +18,15 @@ def case(name):
 
 
 def test_segment_phases_continue_the_tone():
-    # Eight samples of 50 ns at 9.375 MHz are 3.75 cycles, so each segment starts 270 degrees later.
-    assert [sine.tone_phase(segment) for segment in range(4)] == pytest.approx([20, 290, 200, 110])
+    # Sixteen samples of 50 ns at 9.375 MHz are 7.5 cycles, so the second segment starts 180 degrees later.
+    assert [sine.tone_phase(segment) for segment in range(2)] == pytest.approx([20, 200])
 
 
 def test_joined_segments_equal_one_record():
     period = sine.SAMPLE_PERIOD
     whole = np.sin(2 * np.pi * sine.TONE * period * np.arange(32) + np.radians(sine.FIRST_PHASE))
-    parts = [np.sin(2 * np.pi * sine.TONE * period * np.arange(8) + np.radians(sine.tone_phase(segment)))
-             for segment in range(4)]
+    parts = [np.sin(2 * np.pi * sine.TONE * period * np.arange(16) + np.radians(sine.tone_phase(segment)))
+             for segment in range(2)]
     assert np.concatenate(parts) == pytest.approx(whole, abs=1e-9)
 
 
@@ -38,7 +38,7 @@ def test_reads_a_segment():
 
 @pytest.mark.parametrize("name, message", [
     ("sine_segment_missing.txt", "no segment file"),
-    ("sine_segment_short.txt", "does not hold 8 lines"),
+    ("sine_segment_short.txt", "does not hold 16 lines"),
     ("sine_segment_failed.txt", "failed measure"),
     ("sine_segment_order.txt", "in order"),
     ("sine_samples_header.txt", "header"),
