@@ -46,7 +46,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - A 3.4 us whole-circuit record at reltol 1e-4 takes 20 to 60 minutes on one core.
      - Major
      - A 200 ns pilot at the final tolerance sets the record length, each whole-circuit run stays under 30 minutes, and CI reports its wall time. The sine record runs as two segments of sixteen samples and the sign bench as two runs, each from reset.
-     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. A sign run takes 40 to 50 minutes and a sine segment about 40, so the budget is not met for either yet, and no CI run has finished with the final tolerances.
+     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. A sign run takes 48.6 to 50.6 minutes and a sine segment 42 to 45, so the budget is not met for either yet. The CI run on a clean clone took 110 minutes and 792 processor minutes on 8 cores.
    * - DR8
      - The bootstrap rule "every terminal pair within VDD" cannot hold, because the switch's gate reaches VDD + VIN while its bulk is at VSS.
      - Minor

@@ -19,14 +19,14 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-The figures below come from the schematic netlists, from `signoff sim` runs of each bench made while the design was built, with nominal devices unless the row says mismatch. The whole-circuit figures are from runs with gear at reltol 1e-3, the final settings. The sine figures at tt come from a run with the balanced DAC drivers, taken as four segments of eight samples, and those at slow_cold and fast_hot from runs before the balance. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+The figures below come from the schematic netlists, with nominal devices unless the row says mismatch. The sine, sign, cdac, standby and wakeup figures come from the CI run of this configuration on a clean clone, and the others from `signoff sim` runs of each bench made while the design was built. The whole-circuit figures are from runs with gear at reltol 1e-3, the final settings. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 54.02 dB | | | not met |
-| sine_every_corner | at least 54 dB | 54.02 dB | 52.69 dB, before the balance | 48.65 dB, before the balance | not met |
-| active_power (VDD 161.7, VREF 10.9, IBIAS 5.4 uW) | at most 500 uW | 178 uW | | 230.4 uW, before the balance | met at tt, controller not included, about 3 uW of it drawn by the 1 Gohm node shunts |
-| sign_decision, margin (D at code - 2 and + 2: 1.75 and -3.75 LSB) | at least 0.25 LSB | 1.75 LSB, before the balance | not run | not run | met at tt |
+| sine_every_corner | at least 54 dB | 54.02 dB | run stopped, time step too small | 58.45 dB | not met |
+| active_power (VDD 161.6, VREF 11.0, IBIAS 5.4 uW) | at most 500 uW | 178.0 uW | | 230.2 uW | met at tt, controller not included, about 3 uW of it drawn by the 1 Gohm node shunts |
+| sign_decision, margin (D at code - 2 and + 2, LSB: tt 2.0 and -3.0, fast_hot 1.5 and -2.25) | at least 0.25 LSB | 2.0 LSB | run stopped, time step too small | 1.5 LSB | not met at slow_cold |
 | trim_range, five mismatch samples | at least 25 ps | | 34.9 ps | | met at slow_cold |
 | trim_step, five mismatch samples | at most 3 ps | | 4.33 ps | | not met |
 | trim_monotonic, five mismatch samples | at least 0.1 ps | | 1.75 ps | | met at slow_cold |
@@ -36,8 +36,8 @@ The figures below come from the schematic netlists, from `signoff sim` runs of e
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
 | cdac_parasitic | at most 5 % | 2.95 | 2.69 | 3.26 | met |
-| cdac_msb_weight | within 0.5 LSB | 0.010 | -0.007 | 0.148 | met |
-| cdac_settling | at most 5 ns | 1.81 | 2.45 | 1.30 | met |
+| cdac_msb_weight | within 0.5 LSB | -0.003 | 0.006 | 0.162 | met |
+| cdac_settling | at most 5 ns | 0.91 | 0.85 | 0.74 | met |
 | cdac dither, quarter and half LSB | 0.2 to 0.3, 0.4 to 0.6 | 0.247, 0.494 | | | met at every corner |
 | comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.15 to 19.5 mV | | | not met |
 | sar_logic_errors | 0 | 0 | | | met at tt |
@@ -80,11 +80,12 @@ The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.
 | sine segment, eight samples, at fast_hot | gear, reltol 1e-3 | 620 ns | 26.5 to 27.0 min |
 | sine segment, eight samples, at slow_cold | gear, reltol 1e-3 | 620 ns | 30.6 to 31.3 min |
 | sine segment, eight samples from edge 1, at tt | gear, reltol 1e-3 | 570 ns | 23.6 to 24.4 min |
+| sine segment, sixteen samples from edge 1, at tt and fast_hot (CI) | gear, reltol 1e-3 | 970 ns | 42.1 to 44.9 min |
 | sign run, one trim code, at tt | gear, reltol 1e-3 | 1.15 us | 49.5 and 50.1 min |
 
-The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. Two segments cost 15 percent less processor time than four, because each run spends about 190 ns on its start and on reading its last codes. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes, and a sine segment of sixteen samples should take about 40 at the rate of the eight-sample runs, against the 30 minutes planned for a whole-circuit run.
+The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. Two segments cost 15 percent less processor time than four, because each run spends about 190 ns on its start and on reading its last codes. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes and a sine segment of sixteen samples 42 to 45, against the 30 minutes planned for a whole-circuit run.
 
-The one CI run of this configuration so far used trapezoidal integration. It was stopped after 45 minutes on 8 cores, because sine segments had failed at every corner, so no CI wall time is known yet. With gear, the benches add up to roughly 1,000 processor minutes, so CI on 8 cores needs about two hours, over the 30 minutes aimed at and at the 120-minute limit.
+The CI run of this configuration on a clean clone, with all 8 cores of the build machine free, reached its whole-circuit benches 24 minutes in, after the fifteen delay runs, which took about 12 minutes each with eight of them sharing the cores. Its sine segments of sixteen samples took 42 to 45 processor minutes, its sign sweeps 11 to 12 and its sign runs 48.6 to 50.6. It took 110 minutes of wall time and 792 processor minutes, and it ended with SIGNOFF FAIL, because the slow_cold sine and sign runs stopped with a time step too small (see doc/failures.rst). CI therefore is not green. Its 110 minutes are close to the 120-minute limit and far over the 30 minutes aimed at, and its 792 processor minutes are four times the 200 aimed at. A leaner SAR logic or a shorter whole-circuit schedule is needed.
 
 ## Repository
 
