@@ -79,7 +79,7 @@ No operating point
    ngspice finds no DC solution for the whole converter, neither with gmin nor source stepping nor a 1 Tohm shunt on every node. The whole-circuit decks start from zero with ``uic`` and ramp the supplies over the first 10 ns, before reset is released.
 
 Simulation time far over the plan
-   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in segments, first four of eight samples and now two of sixteen, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 50 minutes, over the 30 minutes planned, and a sine segment at slow_cold just over 30. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent. The CI run on a clean clone with the sixteen-sample segments took 110 minutes and 792 processor minutes on 8 cores, with sine segments of 42 to 45 processor minutes and sign runs of 48.6 to 50.6, so CI is close to its 120-minute limit.
+   The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in segments, first four of eight samples and now two of sixteen, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 50 minutes, over the 30 minutes planned, and a sine segment at slow_cold just over 30. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent. The CI run on a clean clone with the sixteen-sample segments took 110 minutes and 792 processor minutes on 8 cores, with sine segments of 42 to 45 processor minutes and sign runs of 48.6 to 50.6, so CI is close to its 120-minute limit. Clocks with tanh-shaped edges instead of pulse sources halved the time points but doubled the Newton iterations, trtol of 14 and reltol of 2e-3 each saved about 15 percent of the iterations, and the delay bench at reltol 1e-3 gave steps from -14 to 22 ps, so none of these was taken.
 
 Time step too small with trapezoidal integration
    Trapezoidal integration at reltol 1e-3 took 506 s for the 300 ns that gear takes in 670 s, but in CI it stopped with a time step too small in conversions at every corner, and during the supply ramp at fast_hot. A 1 Gohm shunt on every node (``rshunt``) carried one such segment through, not all of them. The sine and sign decks now run gear with the shunt, and the supplies ramp over 10 ns, which carried the fast_hot start through where 5 ns did not. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. It also draws 3 to 3.7 uA from VDD and VREF, so the standby deck, whose figure is a current of about 1 uA, runs without it. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step, so no behavioural source jumps during the analysis.
@@ -100,4 +100,4 @@ SINAD short of the typical-corner row (open)
    Before the kickback was found, the whole converter at tt gave 54.25 dB with trapezoidal integration and 51.96 dB with gear at reltol 1e-3, and the codes missed a fitted sine by 1 to 2 LSB at 1.875 MHz as well as at 9.375 MHz. After the driver balance it gives 54.02 dB at tt against 57 dB, with misses of up to 1.5 LSB (0.66 LSB rms) that do not follow a smooth curve of the input, while an ideal 10-bit quantizer gives 60.8 dB on the same samples. The kickback left at the last decisions is 0.5 to 5 mV at tt and 3 to 12 mV at fast_hot, where the drivers to VREF are the stronger ones (200 ns runs at reltol 1e-3). Further attempts did not remove it. Before the balance, MIM caps of 30 and 60 fF on the drains of the input pair delayed the decision and lowered the final residue from 21 mV to 13.5 and 10.4 mV (reltol 1e-4), and with the balanced drivers 60 fF left the final residues as they were. A tail switch of a quarter the width did not lower the error, before the balance or after it. Caps of 20 fF from each input to the comparator's reset node, which falls as the tail rises, halved the kick at fast_hot and doubled it at tt, and 10 fF did the same by less. An input pair of half the width lowered the kick by about a third at both corners, but its final residues at fast_hot were no smaller. A static preamplifier between the DAC and the comparator, switched off with the channel, is the next step. The rows ``sine_typical`` and ``sine_every_corner`` stay open.
 
 Time step too small at slow_cold (open)
-   With the wider drivers to VREF, the slow_cold sine run stopped in its second segment at 458 ns, and the slow_cold sign run at code - 2 stopped at 286 ns, both with a time step too small whose cause ngspice did not record. Both points fall within the first decisions of a conversion. Before the drivers were widened, every slow_cold sine segment ran to its end. A 1e8 ohm shunt on every node carried the sign run past 286 ns in a 320 ns rerun, and gmin of 1e-10 did not. That shunt would draw about 30 uA and discharge a top plate by about 0.3 mV over a conversion, so it is no fix. The rows ``sine_every_corner`` and ``sign_decision`` stay open at slow_cold.
+   With the wider drivers to VREF, the slow_cold sine run stopped in its second segment at 458 ns, and the slow_cold sign runs at code - 2 and code + 2 stopped at 286 ns and 1.06 us, all with a time step too small whose cause ngspice did not record. The first two points fall within the first decisions of a conversion. Before the drivers were widened, every slow_cold sine segment ran to its end. A 1e8 ohm shunt on every node carried the sign run past 286 ns in a 320 ns rerun, and gmin of 1e-10 did not. That shunt would draw about 30 uA and discharge a top plate by about 0.3 mV over a conversion, so it is no fix. The rows ``sine_every_corner`` and ``sign_decision`` stay open at slow_cold.

@@ -25,8 +25,8 @@ def test_segment_phases_continue_the_tone():
 def test_joined_segments_equal_one_record():
     period = sine.SAMPLE_PERIOD
     whole = np.sin(2 * np.pi * sine.TONE * period * np.arange(32) + np.radians(sine.FIRST_PHASE))
-    parts = [np.sin(2 * np.pi * sine.TONE * period * np.arange(16) + np.radians(sine.tone_phase(segment)))
-             for segment in range(2)]
+    parts = [np.sin(2 * np.pi * sine.TONE * period * np.arange(sine.SEGMENT_SAMPLES) + np.radians(sine.tone_phase(segment)))
+             for segment in range(sine.SEGMENTS)]
     assert np.concatenate(parts) == pytest.approx(whole, abs=1e-9)
 
 

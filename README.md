@@ -83,7 +83,7 @@ The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.
 | sine segment, sixteen samples from edge 1, at tt and fast_hot (CI) | gear, reltol 1e-3 | 970 ns | 42.1 to 44.9 min |
 | sign run, one trim code, at tt | gear, reltol 1e-3 | 1.15 us | 49.5 and 50.1 min |
 
-The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. Two segments cost 15 percent less processor time than four, because each run spends about 190 ns on its start and on reading its last codes. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes and a sine segment of sixteen samples 42 to 45, against the 30 minutes planned for a whole-circuit run.
+The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. Two segments simulate 15 percent less time than four, because each run spends about 190 ns on its start and on reading its last codes. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes and a sine segment of sixteen samples 42 to 45, against the 30 minutes planned for a whole-circuit run.
 
 The CI run of this configuration on a clean clone, with all 8 cores of the build machine free, reached its whole-circuit benches 24 minutes in, after the fifteen delay runs, which took about 12 minutes each with eight of them sharing the cores. Its sine segments of sixteen samples took 42 to 45 processor minutes, its sign sweeps 11 to 12 and its sign runs 48.6 to 50.6. It took 110 minutes of wall time and 792 processor minutes, and it ended with SIGNOFF FAIL, because the slow_cold sine and sign runs stopped with a time step too small (see doc/failures.rst). CI therefore is not green. Its 110 minutes are close to the 120-minute limit and far over the 30 minutes aimed at, and its 792 processor minutes are four times the 200 aimed at. A leaner SAR logic or a shorter whole-circuit schedule is needed.
 
