@@ -1,63 +1,15 @@
 WILCA core, delay line trim sweep
-.include $ROOT/circuits/core.sp
-.include $ROOT/bench/clock_load.inc
+.include $ROOT/bench/core_fixture.inc
 
-* Timing: channel 0 samples at 75 ns + 100 ns k and channel 1 50 ns later. TRIM1 steps through
-* codes 0 to 31, one a frame, changing 1 ns after each channel-0 edge as the controller's
+* Trim code, one count a frame
+* TRIM1 steps through codes 0 to 31, changing 1 ns after each channel-0 edge as the controller's
 * clock-to-output would. A change on the edge itself moves channel 0's edge through the shared bias.
-
-* Supplies and bias
-VDD vdd 0 {vdd}
-VINS insource 0 0.5
-IBIAS 0 ibias 10u
-
-* Clocks, 100 ps edges through 50 ohm
-VCLKS clkssource 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
-RCLKS clkssource clks 50
-* Hold CLKB low, since it reaches no node of the sampling path and its edges triple the run time
-VCLKB clkbsource 0 0
-RCLKB clkbsource clkb 50
-
-* Reset released while CLKS is low, so the edge at 75 ns is channel 0's
-VRST rstsource 0 pwl(0 0 60n 0 60.1n {vdd})
-RRST rstsource rst_n 50
-VPD pdsource 0 0
-RPD pdsource pd 50
-
-* Trim code, one count a frame, through kit buffers
 VT4 trimsource4 0 pulse(0 {vdd} 1676n 100p 100p 1599.9n 3200n)
 VT3 trimsource3 0 pulse(0 {vdd} 876n 100p 100p 799.9n 1600n)
 VT2 trimsource2 0 pulse(0 {vdd} 476n 100p 100p 399.9n 800n)
 VT1 trimsource1 0 pulse(0 {vdd} 276n 100p 100p 199.9n 400n)
 VT0 trimsource0 0 pulse(0 {vdd} 176n 100p 100p 99.9n 200n)
-XB4 trim4 trimsource4 vdd 0 sg13g2_buf_1
-XB3 trim3 trimsource3 vdd 0 sg13g2_buf_1
-XB2 trim2 trimsource2 vdd 0 sg13g2_buf_1
-XB1 trim1 trimsource1 vdd 0 sg13g2_buf_1
-XB0 trim0 trimsource0 vdd 0 sg13g2_buf_1
 
-Xcore clks clkb pd rst_n ibias trim4 trim3 trim2 trim1 trim0
-+ trkd0 trkd1 phase clksg clkbg vdd 0 core
-
-* Channel clock loads
-XL0 trkd0 insource vdd 0 channel_clock_load
-XL1 trkd1 insource vdd 0 channel_clock_load
-
-* Bit clock, controller clock and PHASE loads
-XK0 clkb_load0 clkbg vdd vdd 0 sg13g2_nand2_1
-XK1 clkb_load1 clkbg vdd vdd 0 sg13g2_nand2_1
-Cclkbg clkbg 0 20f $ estimated wire load to both channels
-XK2 clks_load clksg vdd 0 sg13g2_buf_1
-XK3 phase_load phase vdd 0 sg13g2_buf_1
-
-* Give floating nodes a DC path of 1 Gohm, without which the operating point can fail under mismatch
-.option rshunt=1e9
-
-* Tighten the truncation error, which otherwise scatters edge times by 0.4 ps at slow_cold
-.option trtol=3
-
-
-.save v(clks) v(phase) v(xcore.trk0) v(xcore.trk1) v(trkd0) v(trkd1) v(xcore.xphase.state_late) v(xcore.xphase.state_late_n)
 .tran 5n 3250n
 
 .control

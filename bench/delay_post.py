@@ -84,12 +84,12 @@ def correct_code(skews):
     return int(np.argmin(np.abs(np.asarray(skews))))
 
 
-def analyse(time, waves, vdd, codes=CODES):
-    """Return the sweep's figures, or raise if a channel samples other than once a frame."""
+def frame_skews(time, waves, vdd, frames):
+    """Return (skews in ps, channel-0 delays, state margins) of each frame, or raise if a channel samples other than once a frame."""
     threshold = vdd / 2
-    starts = FIRST_SAMPLE - FRAME / 4 + FRAME * np.arange(codes)
+    starts = FIRST_SAMPLE - FRAME / 4 + FRAME * np.arange(frames)
     if time[-1] < starts[-1] + FRAME:
-        raise SweepError(f"the record ends at {time[-1] * 1e9:.1f} ns, before frame {codes - 1} does")
+        raise SweepError(f"the record ends at {time[-1] * 1e9:.1f} ns, before frame {frames - 1} does")
 
     # Find both channels' CLKS edges
     rises = crossings(time, waves["v(clks)"], threshold, falling=False)
@@ -126,8 +126,12 @@ def analyse(time, waves, vdd, codes=CODES):
                     margins.append(after[0] - clock)
     if not margins:
         raise SweepError("the divider state never changed after a CLKS edge")
+    return (delay1 - delay0) * 1e12, delay0, np.array(margins)
 
-    skews = (delay1 - delay0) * 1e12
+
+def analyse(time, waves, vdd, codes=CODES):
+    """Return the sweep's figures and the skew of every code."""
+    skews, delay0, margins = frame_skews(time, waves, vdd, codes)
     differences = steps(skews)
     return {
         "range_ps": trim_range(skews),
@@ -136,7 +140,7 @@ def analyse(time, waves, vdd, codes=CODES):
         "insertion_ns": delay0.max() * 1e9,
         "correct_code": correct_code(skews),
         "skew_mid_ps": skews[MID_CODE],
-        "state_margin_ns": min(margins) * 1e9,
+        "state_margin_ns": margins.min() * 1e9,
     }, skews
 
 

@@ -13,6 +13,8 @@ PAIRS = 4
 STEP_START = 2
 OFFSET = 2
 FIRST_EDGE = 25.05e-9
+SEARCH_START = [15, 16, 17]
+SEARCH_RUNS = 3
 COLUMNS = ["edge", "code", "invert", "dir", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
@@ -23,6 +25,41 @@ class SignError(Exception):
 def trim_parameters(code):
     """Return the .param line of one trim code, bit by bit."""
     return ".param " + " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(5))
+
+
+def trim_sources(codes, vdd):
+    """Return the trim sources and stop time of a core run that holds each code for one frame."""
+    lines = []
+    for bit in range(5):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [f"0 {levels[0]:g}"]
+        for frame in range(1, len(codes)):
+            change = (delay_post.FIRST_SAMPLE + delay_post.FRAME * frame) * 1e9 + 1
+            points.append(f"{change:g}n {levels[frame - 1]:g} {change + 0.1:g}n {levels[frame]:g}")
+        lines.append(f"VT{bit} trimsource{bit} 0 pwl({' '.join(points)})")
+    stop = delay_post.FIRST_SAMPLE - delay_post.FRAME / 4 + delay_post.FRAME * len(codes)
+    lines.append(f".param stop={stop * 1e9:g}n")
+    return "\n".join(lines)
+
+
+def bracketed_code(codes, skews):
+    """Return the code closest to zero skew if the skews change sign between two adjacent codes, else None."""
+    order = np.argsort(codes)
+    codes = np.asarray(codes)[order]
+    skews = np.asarray(skews, dtype=float)[order]
+    for low in range(len(codes) - 1):
+        if codes[low + 1] == codes[low] + 1 and skews[low] <= 0 <= skews[low + 1]:
+            return int(codes[low] if -skews[low] < skews[low + 1] else codes[low + 1])
+    return None
+
+
+def next_codes(codes, skews):
+    """Return three adjacent codes about the zero of a straight line through the skews."""
+    slope, intercept = np.polyfit(np.asarray(codes, dtype=float), np.asarray(skews, dtype=float), 1)
+    if slope <= 0:
+        raise SignError(f"the skew falls with the code ({slope:.2f} ps a code), so the line does not trim")
+    centre = int(np.clip(np.round(-intercept / slope), 1, 30))
+    return [centre - 1, centre, centre + 1]
 
 
 def read_samples(path, vdd):
@@ -99,14 +136,23 @@ def main():
     root, folder, header, netlist, vdd = spice_run.signoff_environment()
     bench = os.path.join(root, "bench")
 
-    # Find the correct code from a core sweep
-    sweep = os.path.join(folder, "sweep")
-    spice_run.run_decks([(sweep, "delay", spice_run.deck_text(os.path.join(bench, "delay.sp"), root, header, netlist))])
-    time, waves = delay_post.read_waveforms(os.path.join(sweep, "delay_edges.txt"), delay_post.COLUMNS)
-    figures, skews = delay_post.analyse(time, waves, vdd)
-    code = figures["correct_code"]
-    insertion = figures["insertion_ns"] * 1e-9
-    print(f"correct code {code}, skew there {skews[code]:.2f} ps, insertion {insertion * 1e9:.3f} ns")
+    # Find the correct code with a few short core runs
+    codes = SEARCH_START
+    for attempt in range(SEARCH_RUNS):
+        search = os.path.join(folder, f"search{attempt}")
+        text = spice_run.deck_text(os.path.join(bench, "trim_search.sp"), root, header, netlist, trim_sources(codes, vdd))
+        spice_run.run_decks([(search, "search", text)])
+        time, waves = delay_post.read_waveforms(os.path.join(search, "delay_edges.txt"), delay_post.COLUMNS)
+        skews, delay0, _ = delay_post.frame_skews(time, waves, vdd, len(codes))
+        print("search run " + str(attempt) + ": " + ", ".join(f"code {c} {k:.2f} ps" for c, k in zip(codes, skews)))
+        code = bracketed_code(codes, skews)
+        if code is not None:
+            break
+        codes = next_codes(codes, skews)
+    else:
+        raise SignError(f"no sign change of the skew found in {SEARCH_RUNS} core runs")
+    insertion = delay0.max()
+    print(f"correct code {code}, insertion {insertion * 1e9:.3f} ns")
     if code - OFFSET < 0 or code + OFFSET > 31:
         raise SignError(f"the correct code {code} leaves no room for two codes either side")
 

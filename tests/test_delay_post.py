@@ -111,6 +111,15 @@ def test_insertion_is_the_slowest_channel_0_edge(slow_frame):
     assert figures["step_max_ps"] == pytest.approx(2.2, abs=0.01)
 
 
+def test_short_run_gives_the_skew_of_each_frame():
+    print("three frames of a trim search")
+    time, waves = sweep([298.0, 301.5, 303.0], delay0_ps=[300.0, 300.0, 301.0])
+    skews, delay0, margins = delay_post.frame_skews(time, waves, VDD, 3)
+    assert skews == pytest.approx([-2.0, 1.5, 2.0], abs=0.01)
+    assert delay0.max() == pytest.approx(0.301e-9, abs=1e-13)
+    assert margins.min() == pytest.approx(0.4e-9, abs=1e-12)
+
+
 def test_range_takes_the_shorter_side_either_way():
     print("range, each side shorter in turn")
     assert delay_post.trim_range(np.array([-40.0] + [0.0] * 30 + [30.0])) == 30.0

@@ -82,3 +82,46 @@ def test_rejects_a_step_without_an_invert_change():
     table["invert"][:] = 0
     with pytest.raises(sign.SignError, match="INVERT"):
         sign.step_decision(table, 2)
+
+
+def test_trim_sources_hold_each_code_for_a_frame():
+    print("trim sources for codes 15, 16, 17")
+    text = sign.trim_sources([15, 16, 17], 1.2)
+    lines = text.splitlines()
+    assert lines[0] == "VT0 trimsource0 0 pwl(0 1.2 176n 1.2 176.1n 0 276n 0 276.1n 1.2)"
+    assert lines[4] == "VT4 trimsource4 0 pwl(0 0 176n 0 176.1n 1.2 276n 1.2 276.1n 1.2)"
+    assert lines[5] == ".param stop=350n"
+
+
+def test_bracketed_code_is_closest_to_zero_either_way():
+    print("sign change between adjacent codes")
+    assert sign.bracketed_code([15, 16, 17], [-3.0, -0.5, 1.8]) == 16
+    assert sign.bracketed_code([15, 16, 17], [-3.0, -1.8, 0.5]) == 17
+    assert sign.bracketed_code([17, 16, 15], [1.8, -0.5, -3.0]) == 16
+
+
+def test_bracketed_code_needs_a_sign_change_between_neighbours():
+    print("no sign change, or one across a gap")
+    assert sign.bracketed_code([15, 16, 17], [0.4, 2.6, 4.8]) is None
+    assert sign.bracketed_code([15, 16, 17], [-4.8, -2.6, -0.4]) is None
+    assert sign.bracketed_code([8, 16, 24], [-10.0, 2.0, 20.0]) is None
+
+
+def test_next_codes_centre_on_the_fitted_zero():
+    print("straight line of 2.2 ps a code, zero at code 20.3")
+    codes = [15, 16, 17]
+    skews = [2.2 * (code - 20.3) for code in codes]
+    assert sign.next_codes(codes, skews) == [19, 20, 21]
+    skews = [2.2 * (code - 11.6) for code in codes]
+    assert sign.next_codes(codes, skews) == [11, 12, 13]
+
+
+def test_next_codes_stay_inside_the_trim_range():
+    print("zero beyond code 31")
+    assert sign.next_codes([15, 16, 17], [-40.0, -37.8, -35.6]) == [29, 30, 31]
+
+
+def test_next_codes_reject_a_falling_line():
+    print("skew falling with the code")
+    with pytest.raises(sign.SignError, match="falls with the code"):
+        sign.next_codes([15, 16, 17], [2.2, 0.0, -2.2])
