@@ -32,7 +32,7 @@ RRST rstsource rst_n 50
 * Comparator stand-in
 * The level carries one decision a CLKB period and changes while CLKB is low. Each frame gives its code
 * from bit 9 down, then 1 and 0 for the 11th and 12th clock edges, and 1 while the channel tracks.
-* The SAR logic stops the comparator after the 11th comparison, so the 12th level is never decided.
+* The SAR logic stops the comparator after the 10th comparison, so neither of the last two is decided.
 VLEVEL levelsource 0 pwl(0 0
 * frame 0, code 682
 + 26.5n 0 26.6n {vdd} 32.75n {vdd} 32.85n 0 39n 0 39.1n {vdd} 45.25n {vdd} 45.35n 0
@@ -118,10 +118,10 @@ while n lt 3
       let bit = floor(code / 2 ^ (10 - k)) % 2
     end
 
-    * Check the comparator clock during the 11 comparisons and its stop after them
+    * Check the comparator clock during the 10 comparisons and its stop after them
     let tc = -1
     meas tran tc when v(cmpclk)=$&half rise=1 td=$&tclk >/dev/null
-    if k lt 12
+    if k lt 11
       if tc lt tclk or tc gt tclk + 1e-9
         echo "frame $&n comparison $&k without CMPCLK"
         let errors = errors + 1
@@ -130,7 +130,7 @@ while n lt 3
       end
     else
       if tc ge tclk and tc lt tclk + 3e-9
-        echo "frame $&n CMPCLK still running after the 11th comparison"
+        echo "frame $&n CMPCLK still running after the 10th comparison"
         let errors = errors + 1
       end
     end

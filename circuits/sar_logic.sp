@@ -6,119 +6,132 @@
 + DD1 DD0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
 
 * Track input and comparator clock
-XTRACK track_b TRKD VDD VSS sg13g2_inv_2 $ the one cell on TRKD
+XTRACK track_b TRKD VDD VSS sg13g2_inv_2 $ the one cell on TRKD, as the core benches' clock load assumes
+XTRACKING tracking track_b VDD VSS sg13g2_inv_1
 XGATE clock_b CLKB track_b VDD VSS sg13g2_nand2_1 $ the one cell on CLKB; TRKD only moves while CLKB is low
-XCMPCLK CMPCLK clock_b done VDD VSS sg13g2_nor2_2 $ stops after the 11th comparison, drives the comparator's clock inverters
+XCMPCLK CMPCLK clock_b comparing VDD VSS sg13g2_nor2b_2 $ stops after the 10th comparison, drives the comparator's clock inverters
 
-* Reset while tracking
-XRESETC reset_count track_b VDD VSS sg13g2_buf_2 $ six counter resets and two dither gates
-XRESETB reset_bits track_b VDD VSS sg13g2_buf_4 $ 19 bit latches
+* Decision parity
+* The parity toggles once both comparator outputs are low again. Odd and even decisions reach the bit
+* latches on separate lines, so the latches that a decision releases cannot take that same decision.
+XIDLE idle OUTP OUTN VDD VSS sg13g2_nor2_1
+XPARITY parity parity_b idle parity_b track_b VDD VSS sg13g2_dfrbp_1
 
-* Comparator outputs
-XOUTP outp_buffered OUTP VDD VSS sg13g2_buf_2 $ ten set gates behind it
-XOUTN outn_buffered OUTN VDD VSS sg13g2_buf_2 $ matches the OUTP load
-XVALID valid_b outp_buffered outn_buffered VDD VSS sg13g2_nor2_1
-
-* Johnson counter of decisions
-* It advances when a decision ends (VALID falls), so its state is steady while the next one is made,
-* and each state decodes from two adjacent flops without glitches.
-XQ1 q1 q1_b valid_b q6_b reset_count VDD VSS sg13g2_dfrbp_1
-XQ2 q2 q2_b valid_b q1 reset_count VDD VSS sg13g2_dfrbp_1
-XQ3 q3 q3_b valid_b q2 reset_count VDD VSS sg13g2_dfrbp_1
-XQ4 q4 q4_b valid_b q3 reset_count VDD VSS sg13g2_dfrbp_1
-XQ5 q5 q5_b valid_b q4 reset_count VDD VSS sg13g2_dfrbp_1
-XQ6 q6 q6_b valid_b q5 reset_count VDD VSS sg13g2_dfrbp_1
-
-* Decode state 10 (code window) and state 11 (done)
-XWINDOW window q4 q5_b VDD VSS sg13g2_nor2_2 $ gates ten output latches
-XDONE done q5 q6_b VDD VSS sg13g2_nor2_1
+* Decision lines
+XOUTP outp_b OUTP VDD VSS sg13g2_inv_2
+XOUTN outn_b OUTN VDD VSS sg13g2_inv_2
+XPODD decide_p_odd outp_b parity VDD VSS sg13g2_nor2_2 $ five latches
+XNODD decide_n_odd outn_b parity VDD VSS sg13g2_nor2_2
+XPEVEN decide_p_even outp_b parity_b VDD VSS sg13g2_nor2_2 $ four latches and the last decision
+XNEVEN decide_n_even outn_b parity_b VDD VSS sg13g2_nor2_2
 
 * Bit latches
-* Decision k is made in state k-1, sets the latch of the higher side at once, and so switches
-* the 2^(9-k) caps within a few gate delays of the comparison.
-XSP1 set_p1 q1_b q6_b outp_buffered VDD VSS sg13g2_nand3_1
-XLP1 DP8 set_p1 hold_p1 VDD VSS sg13g2_nand2_2 $ drives the 256-unit driver
-XHP1 hold_p1 DP8 reset_bits VDD VSS sg13g2_nand2_1
-XSN1 set_n1 q1_b q6_b outn_buffered VDD VSS sg13g2_nand3_1
-XLN1 DN8 set_n1 hold_n1 VDD VSS sg13g2_nand2_2 $ drives the 256-unit driver
-XHN1 hold_n1 DN8 reset_bits VDD VSS sg13g2_nand2_1
-XSP2 set_p2 q1 q2_b outp_buffered VDD VSS sg13g2_nand3_1
-XLP2 DP7 set_p2 hold_p2 VDD VSS sg13g2_nand2_1
-XHP2 hold_p2 DP7 reset_bits VDD VSS sg13g2_nand2_1
-XSN2 set_n2 q1 q2_b outn_buffered VDD VSS sg13g2_nand3_1
-XLN2 DN7 set_n2 hold_n2 VDD VSS sg13g2_nand2_1
-XHN2 hold_n2 DN7 reset_bits VDD VSS sg13g2_nand2_1
-XSP3 set_p3 q2 q3_b outp_buffered VDD VSS sg13g2_nand3_1
-XLP3 DP6 set_p3 hold_p3 VDD VSS sg13g2_nand2_1
-XHP3 hold_p3 DP6 reset_bits VDD VSS sg13g2_nand2_1
-XSN3 set_n3 q2 q3_b outn_buffered VDD VSS sg13g2_nand3_1
-XLN3 DN6 set_n3 hold_n3 VDD VSS sg13g2_nand2_1
-XHN3 hold_n3 DN6 reset_bits VDD VSS sg13g2_nand2_1
-XSP4 set_p4 q3 q4_b outp_buffered VDD VSS sg13g2_nand3_1
-XLP4 DP5 set_p4 hold_p4 VDD VSS sg13g2_nand2_1
-XHP4 hold_p4 DP5 reset_bits VDD VSS sg13g2_nand2_1
-XSN4 set_n4 q3 q4_b outn_buffered VDD VSS sg13g2_nand3_1
-XLN4 DN5 set_n4 hold_n4 VDD VSS sg13g2_nand2_1
-XHN4 hold_n4 DN5 reset_bits VDD VSS sg13g2_nand2_1
-XSP5 set_p5 q4 q5_b outp_buffered VDD VSS sg13g2_nand3_1
-XLP5 DP4 set_p5 hold_p5 VDD VSS sg13g2_nand2_1
-XHP5 hold_p5 DP4 reset_bits VDD VSS sg13g2_nand2_1
-XSN5 set_n5 q4 q5_b outn_buffered VDD VSS sg13g2_nand3_1
-XLN5 DN4 set_n5 hold_n5 VDD VSS sg13g2_nand2_1
-XHN5 hold_n5 DN4 reset_bits VDD VSS sg13g2_nand2_1
-XSP6 set_p6 q5 q6_b outp_buffered VDD VSS sg13g2_nand3_1
-XLP6 DP3 set_p6 hold_p6 VDD VSS sg13g2_nand2_1
-XHP6 hold_p6 DP3 reset_bits VDD VSS sg13g2_nand2_1
-XSN6 set_n6 q5 q6_b outn_buffered VDD VSS sg13g2_nand3_1
-XLN6 DN3 set_n6 hold_n6 VDD VSS sg13g2_nand2_1
-XHN6 hold_n6 DN3 reset_bits VDD VSS sg13g2_nand2_1
-XSP7 set_p7 q1 q6 outp_buffered VDD VSS sg13g2_nand3_1
-XLP7 DP2 set_p7 hold_p7 VDD VSS sg13g2_nand2_1
-XHP7 hold_p7 DP2 reset_bits VDD VSS sg13g2_nand2_1
-XSN7 set_n7 q1 q6 outn_buffered VDD VSS sg13g2_nand3_1
-XLN7 DN2 set_n7 hold_n7 VDD VSS sg13g2_nand2_1
-XHN7 hold_n7 DN2 reset_bits VDD VSS sg13g2_nand2_1
-XSP8 set_p8 q1_b q2 outp_buffered VDD VSS sg13g2_nand3_1
-XLP8 DP1 set_p8 hold_p8 VDD VSS sg13g2_nand2_1
-XHP8 hold_p8 DP1 reset_bits VDD VSS sg13g2_nand2_1
-XSN8 set_n8 q1_b q2 outn_buffered VDD VSS sg13g2_nand3_1
-XLN8 DN1 set_n8 hold_n8 VDD VSS sg13g2_nand2_1
-XHN8 hold_n8 DN1 reset_bits VDD VSS sg13g2_nand2_1
-XSP9 set_p9 q2_b q3 outp_buffered VDD VSS sg13g2_nand3_1
-XLP9 DP0 set_p9 hold_p9 VDD VSS sg13g2_nand2_1
-XHP9 hold_p9 DP0 reset_bits VDD VSS sg13g2_nand2_1
-XSN9 set_n9 q2_b q3 outn_buffered VDD VSS sg13g2_nand3_1
-XLN9 DN0 set_n9 hold_n9 VDD VSS sg13g2_nand2_1
-XHN9 hold_n9 DN0 reset_bits VDD VSS sg13g2_nand2_1
-XSP10 set_p10 q3_b q4 outp_buffered VDD VSS sg13g2_nand3_1
-XLP10 bit0 set_p10 hold_p10 VDD VSS sg13g2_nand2_1
-XHP10 hold_p10 bit0 reset_bits VDD VSS sg13g2_nand2_1
+* Each bit is held reset until the bit before it is decided, and a set side locks out the other, so a
+* later decision on the same line cannot change it. The reset reaches the bits one after another when
+* tracking starts, within about 20 gate delays.
+* Bit 9, odd decision
+XLP8 latch_p8 decide_p_odd latch_n8 DP8 VDD VSS sg13g2_a21oi_1
+XDP8 DP8 tracking latch_p8 VDD VSS sg13g2_nor2_2 $ drives the 256-unit driver
+XLN8 latch_n8 decide_n_odd latch_p8 DN8 VDD VSS sg13g2_a21oi_1
+XDN8 DN8 tracking latch_n8 VDD VSS sg13g2_nor2_2 $ drives the 256-unit driver
+XU8 undecided8 DP8 DN8 VDD VSS sg13g2_nor2_1
 
-* Output latches, open in state 10 only
-XC9 CODE9 DP8 window VDD VSS sg13g2_dlhq_1
-XC8 CODE8 DP7 window VDD VSS sg13g2_dlhq_1
-XC7 CODE7 DP6 window VDD VSS sg13g2_dlhq_1
-XC6 CODE6 DP5 window VDD VSS sg13g2_dlhq_1
-XC5 CODE5 DP4 window VDD VSS sg13g2_dlhq_1
-XC4 CODE4 DP3 window VDD VSS sg13g2_dlhq_1
-XC3 CODE3 DP2 window VDD VSS sg13g2_dlhq_1
-XC2 CODE2 DP1 window VDD VSS sg13g2_dlhq_1
-XC1 CODE1 DP0 window VDD VSS sg13g2_dlhq_1
-XC0 CODE0 bit0 window VDD VSS sg13g2_dlhq_1
+* Bit 8, even decision
+XLP7 latch_p7 decide_p_even latch_n7 DP7 VDD VSS sg13g2_a21oi_1
+XDP7 DP7 undecided8 latch_p7 VDD VSS sg13g2_nor2_2 $ drives the 128-unit driver
+XLN7 latch_n7 decide_n_even latch_p7 DN7 VDD VSS sg13g2_a21oi_1
+XDN7 DN7 undecided8 latch_n7 VDD VSS sg13g2_nor2_2 $ drives the 128-unit driver
+XU7 undecided7 DP7 DN7 VDD VSS sg13g2_nor2_1
 
-* Dither
-* Capture at the start of tracking, midway between controller updates.
-XTIE tie_high VDD VSS sg13g2_tiehi
-XDCLK dither_clock track_b VDD VSS sg13g2_inv_1
-XDH1 dither_held1 dither_clock DITHER1 tie_high VDD VSS sg13g2_dfrbpq_1
-XDH0 dither_held0 dither_clock DITHER0 tie_high VDD VSS sg13g2_dfrbpq_1
+* Bit 7, odd decision
+XLP6 latch_p6 decide_p_odd latch_n6 DP6 VDD VSS sg13g2_a21oi_1
+XDP6 DP6 undecided7 latch_p6 VDD VSS sg13g2_nor2_1
+XLN6 latch_n6 decide_n_odd latch_p6 DN6 VDD VSS sg13g2_a21oi_1
+XDN6 DN6 undecided7 latch_n6 VDD VSS sg13g2_nor2_1
+XU6 undecided6 DP6 DN6 VDD VSS sg13g2_nor2_1
 
+* Bit 6, even decision
+XLP5 latch_p5 decide_p_even latch_n5 DP5 VDD VSS sg13g2_a21oi_1
+XDP5 DP5 undecided6 latch_p5 VDD VSS sg13g2_nor2_1
+XLN5 latch_n5 decide_n_even latch_p5 DN5 VDD VSS sg13g2_a21oi_1
+XDN5 DN5 undecided6 latch_n5 VDD VSS sg13g2_nor2_1
+XU5 undecided5 DP5 DN5 VDD VSS sg13g2_nor2_1
+
+* Bit 5, odd decision
+XLP4 latch_p4 decide_p_odd latch_n4 DP4 VDD VSS sg13g2_a21oi_1
+XDP4 DP4 undecided5 latch_p4 VDD VSS sg13g2_nor2_1
+XLN4 latch_n4 decide_n_odd latch_p4 DN4 VDD VSS sg13g2_a21oi_1
+XDN4 DN4 undecided5 latch_n4 VDD VSS sg13g2_nor2_1
+XU4 undecided4 DP4 DN4 VDD VSS sg13g2_nor2_1
+
+* Bit 4, even decision
+XLP3 latch_p3 decide_p_even latch_n3 DP3 VDD VSS sg13g2_a21oi_1
+XDP3 DP3 undecided4 latch_p3 VDD VSS sg13g2_nor2_1
+XLN3 latch_n3 decide_n_even latch_p3 DN3 VDD VSS sg13g2_a21oi_1
+XDN3 DN3 undecided4 latch_n3 VDD VSS sg13g2_nor2_1
+XU3 undecided3 DP3 DN3 VDD VSS sg13g2_nor2_1
+
+* Bit 3, odd decision
+XLP2 latch_p2 decide_p_odd latch_n2 DP2 VDD VSS sg13g2_a21oi_1
+XDP2 DP2 undecided3 latch_p2 VDD VSS sg13g2_nor2_1
+XLN2 latch_n2 decide_n_odd latch_p2 DN2 VDD VSS sg13g2_a21oi_1
+XDN2 DN2 undecided3 latch_n2 VDD VSS sg13g2_nor2_1
+XU2 undecided2 DP2 DN2 VDD VSS sg13g2_nor2_1
+
+* Bit 2, even decision
+XLP1 latch_p1 decide_p_even latch_n1 DP1 VDD VSS sg13g2_a21oi_1
+XDP1 DP1 undecided2 latch_p1 VDD VSS sg13g2_nor2_1
+XLN1 latch_n1 decide_n_even latch_p1 DN1 VDD VSS sg13g2_a21oi_1
+XDN1 DN1 undecided2 latch_n1 VDD VSS sg13g2_nor2_1
+XU1 undecided1 DP1 DN1 VDD VSS sg13g2_nor2_1
+
+* Bit 1, odd decision
+XLP0 latch_p0 decide_p_odd latch_n0 DP0 VDD VSS sg13g2_a21oi_1
+XDP0 DP0 undecided1 latch_p0 VDD VSS sg13g2_nor2_1
+XLN0 latch_n0 decide_n_odd latch_p0 DN0 VDD VSS sg13g2_a21oi_1
+XDN0 DN0 undecided1 latch_n0 VDD VSS sg13g2_nor2_1
+XU0 undecided0 DP0 DN0 VDD VSS sg13g2_nor2_1
+
+* Bit 0, even decision
+* No later decision reaches these two latches, since the comparator stops after this one.
+XLB0 latch_bit0 decide_p_even bit0 VDD VSS sg13g2_nor2_1
+XB0 bit0 undecided0 latch_bit0 VDD VSS sg13g2_nor2_1
+XLD latch_decided decide_p_even decide_n_even decided VDD VSS sg13g2_nor3_1
+XD decided undecided0 latch_decided VDD VSS sg13g2_nor2_1
+
+* End of conversion
+* Comparing falls once the last decision has ended. The code latches then stay open until the 11th
+* CLKB rising edge sets the loaded latch.
+XCOMPARING comparing decided parity_b VDD VSS sg13g2_nand2_1
+XLOADED loaded clock_b comparing loaded_hold VDD VSS sg13g2_o21ai_1
+XHOLD loaded_hold loaded decided VDD VSS sg13g2_nand2_1
+XLOAD load comparing loaded VDD VSS sg13g2_nor2_2 $ ten code latches
+
+* Code latches
+* A mux2 with its output fed back to A0 is a static latch of 12 transistors, open while S is high.
+XC9 CODE9 CODE9 DP8 load VDD VSS sg13g2_mux2_1
+XC8 CODE8 CODE8 DP7 load VDD VSS sg13g2_mux2_1
+XC7 CODE7 CODE7 DP6 load VDD VSS sg13g2_mux2_1
+XC6 CODE6 CODE6 DP5 load VDD VSS sg13g2_mux2_1
+XC5 CODE5 CODE5 DP4 load VDD VSS sg13g2_mux2_1
+XC4 CODE4 CODE4 DP3 load VDD VSS sg13g2_mux2_1
+XC3 CODE3 CODE3 DP2 load VDD VSS sg13g2_mux2_1
+XC2 CODE2 CODE2 DP1 load VDD VSS sg13g2_mux2_1
+XC1 CODE1 CODE1 DP0 load VDD VSS sg13g2_mux2_1
+XC0 CODE0 CODE0 bit0 load VDD VSS sg13g2_mux2_1
+
+* Dither capture
+* Capture while tracking and the last decision is still set, which lasts until the reset reaches bit 0,
+* midway between controller updates.
+XCAPTURE capture track_b latch_decided VDD VSS sg13g2_nor2_1
+XDH1 dither_held1 dither_held1 DITHER1 capture VDD VSS sg13g2_mux2_1
+XDH0 dither_held0 dither_held0 DITHER0 capture VDD VSS sg13g2_mux2_1
+
+* Dither release
 * Release the dither caps after the switch opens, and clear them at once when tracking starts.
-XDG1 dither_gated1 dither_held1 track_b VDD VSS sg13g2_and2_1
-XDL1 dither_late1 dither_gated1 VDD VSS sg13g2_dlygate4sd3_1 $ about 0.4 ns, after the sampling switch is off
-XDO1 DD1 dither_late1 track_b VDD VSS sg13g2_and2_1
-XDG0 dither_gated0 dither_held0 track_b VDD VSS sg13g2_and2_1
-XDL0 dither_late0 dither_gated0 VDD VSS sg13g2_dlygate4sd3_1 $ about 0.4 ns, after the sampling switch is off
-XDO0 DD0 dither_late0 track_b VDD VSS sg13g2_and2_1
+XLATE tracking_late tracking VDD VSS sg13g2_dlygate4sd3_1 $ about 0.4 ns, after the sampling switch is off
+XRELEASE release tracking tracking_late VDD VSS sg13g2_nor2_1
+XDO1 DD1 dither_held1 release VDD VSS sg13g2_and2_1
+XDO0 DD0 dither_held0 release VDD VSS sg13g2_and2_1
 
 .ends sar_logic
