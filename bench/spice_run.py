@@ -35,12 +35,19 @@ def deck_text(template, root, header, netlist, parameters=""):
     return "\n".join(lines) + "\n" + inline(body, root) + "\n"
 
 
+FAILURE_MARKS = ["Error", "aborted", "Unable to open", "mismatched XSPICE/co-simulator"]
+
+
 def check_log(path, name):
-    """Raise when a run's log shows an error or an aborted analysis."""
+    """Raise when a run's log shows an error, an aborted analysis or a co-simulation that never loaded.
+
+    ngspice only warns when d_cosim cannot open the controller, and the run then goes on without it.
+    """
     with open(path) as handle:
         text = handle.read()
-    if "Error" in text or "aborted" in text:
-        raise RunError(f"the {name} run failed, see {path}")
+    marks = [mark for mark in FAILURE_MARKS if mark in text]
+    if marks:
+        raise RunError(f"the {name} run failed ({', '.join(marks)}), see {path}")
 
 
 def run_decks(runs):

@@ -35,6 +35,26 @@ def test_a_failed_deck_fails_the_runs(tmp_path):
         spice_run.run_decks(runs)
 
 
+@pytest.mark.parametrize("line", [
+    "/work/build/ctrl/wilca_ctrl.vvp: Unable to open input file.",
+    "Instance: a.x1.acontroller   Message: Warning: mismatched XSPICE/co-simulator input counts: 31/0.",
+    "doAnalyses: TRAN:  Timestep too small; time = 4.58e-07, timestep = 1.25e-20: cause unrecorded.\ntran simulation(s) aborted",
+])
+def test_a_log_without_a_loaded_controller_or_a_finished_analysis_fails(tmp_path, line):
+    print(f"log line: {line.splitlines()[0]}")
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: whole converter\n" + line + "\nngspice-45 done\n")
+    with pytest.raises(spice_run.RunError, match="run failed"):
+        spice_run.check_log(str(log), "segment0")
+
+
+def test_a_clean_log_passes(tmp_path):
+    print("log of a finished run")
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: whole converter\nNo. of Data Rows : 399\nngspice-45 done\n")
+    spice_run.check_log(str(log), "segment0")
+
+
 def test_deck_text_places_the_header_first(tmp_path):
     template = tmp_path / "template.sp"
     template.write_text("title line\n.end\n")
