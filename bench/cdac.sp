@@ -40,12 +40,14 @@ XD3 d3 bm_in vdd vss sg13g2_buf_1
 XD2 d2 bm_in vdd vss sg13g2_buf_1
 XD1 d1 bm_in vdd vss sg13g2_buf_1
 
-* DAC side with its sampling switch and comparator input
+* DAC side with its sampling switch and comparator input, with the preamplifier biased
 XSW vin top trkd vdd vss bootstrap
 XDAC top d8 d7 d6 d5 d4 d3 d2 d1 d0 dd1 dd0 trkd vref vss cdac
 VCM cm_source 0 0.5
 RCM cm_source cm 1k
-XCMP top cm vss out_p out_n vdd vss comparator
+IBIAS 0 ibias 10u
+XBIAS ibias vss vbn vbp vdd vss bias
+XCMP top cm vss trkd vbp out_p out_n vdd vss comparator
 
 * Give the floating top plate a DC path of 1 Tohm, without which the operating point can fail
 .option rshunt=1e12

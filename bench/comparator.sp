@@ -1,30 +1,112 @@
-StrongARM comparator testbench
+Comparator testbench
 
-* Supplies, with the comparator on its own source for the clock energy
+* Timing: the bit clock's source rises at 2 ns + k 6.25 ns. The bench runs 13 segments of 18
+* cycles. Each samples both inputs at one common mode through the sampling switches onto 1.1 pF
+* top plates in cycles 0 and 1, decides from cycle 2 on while an ideal bench DAC moves the bottom
+* plates, and so holds the charge as a channel does.
+*
+* | Cycles of a segment | Difference at the top plates | Use |
+* |---|---|---|
+* | 2 to 13 | binary search from 0 in steps of 16 mV down to 8 uV | offset |
+* | 14, 15 | offset plus and minus 0.56 LSB of the bottom plates, about 0.51 LSB | resolve time, and the offset as their midpoint |
+* | 16 | an overload of one side, up to twice the common mode above that of bit 0 | overload |
+* | 17 | 0.51 LSB the other way from the offset | recovery within one bit period |
+*
+* Segment 0 samples at 0 V common mode, segments 1 to 10 at the common modes of bits 9 to 0,
+* segment 11 at 0.05 V, and segment 12 samples a full-scale input and decides twelve times with
+* the DAC still, for the kick.
+
+* Supplies, with the comparator on its own source for its current
 VDD vdd 0 {vdd}
 VDDC vdd_cmp 0 {vdd}
 VSS vss 0 0
 
-* Bit clock at 160 MHz through a kit gate, rising edges at 2 ns + k 6.25 ns
-VCLK clk_source 0 PULSE(0 {vdd} 2n 0.1n 0.1n 3.025n 6.25n)
-RCLK clk_source clk_in 50
-XCLK clk clk_in vdd vss sg13g2_buf_2
+* Bias, with the other channel's tail and the wire on VBP
+IBIAS 0 ibias 10u
+VPD pd_source 0 0
+RPD pd_source pd 50
+XBIAS ibias pd vbn vbp vdd vss bias
+XOTHER other vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+ROTHER other vss 40k $ holds the drain near the level of a common source
+CVBP vbp vss 20f $ estimated wire load
 
-* Inputs, each through the source impedance of a DAC top plate
-* Each pass sweeps the difference from centre - span to centre + span in 60 cycles, first at 0.50 V common
-* mode and then at 0.05 V. The first pass is coarse, and the second one is fine around the offsets it found.
-.param span=30m center_msb=0 center_lsb=0
-VINP inp_source 0 PWL(0n {0.5+(center_msb-span)/2} 375n {0.5+(center_msb+span)/2} 376n {0.5+(center_msb-span)/2}
-+ 437.5n {0.05+(center_lsb-span)/2} 812.5n {0.05+(center_lsb+span)/2})
-VINN inn_source 0 PWL(0n {0.5-(center_msb-span)/2} 375n {0.5-(center_msb+span)/2} 376n {0.5-(center_msb-span)/2}
-+ 437.5n {0.05-(center_lsb-span)/2} 812.5n {0.05-(center_lsb+span)/2})
-RINP inp_source inp 1k
-RINN inn_source inn 1k
-XCP inp vss cap_cmim w=27u l=27u $ 1.1 pF, as a DAC side
-XCN inn vss cap_cmim w=27u l=27u
+* Schedule
+.param period=6.25n first=2n cycles=18
+.param lsb={2/1024} overdrive={0.56*lsb} step=16m
+.func segment() {floor((time-first)/(cycles*period))}
+.func cycle() {floor((time-first)/period) - cycles*segment()}
+.func even() {segment() - 2*floor(segment()/2) < 0.5}
+
+* Common modes before each decision k of a conversion, k = 1 for bit 9, with Cp at 3 percent
+.param unit={0.5/(512*1.03)}
+.param cm9=0.5 cm8={0.5-256*unit} cm7={0.5-384*unit} cm6={0.5-448*unit} cm5={0.5-480*unit}
+.param cm4={0.5-496*unit} cm3={0.5-504*unit} cm2={0.5-508*unit} cm1={0.5-510*unit} cm0={0.5-511*unit}
+
+* Input common mode and difference, each moved within the first nanosecond of a track window
+.param move1={first+1*cycles*period+3.4n} move2={first+2*cycles*period+3.4n} move3={first+3*cycles*period+3.4n}
+.param move4={first+4*cycles*period+3.4n} move5={first+5*cycles*period+3.4n} move6={first+6*cycles*period+3.4n}
+.param move7={first+7*cycles*period+3.4n} move8={first+8*cycles*period+3.4n} move9={first+9*cycles*period+3.4n}
+.param move10={first+10*cycles*period+3.4n} move11={first+11*cycles*period+3.4n} move12={first+12*cycles*period+3.4n}
+VCM cm 0 PWL(0 0
++ {move1} 0 {move1+1n} {cm9}
++ {move2} {cm9} {move2+1n} {cm8}
++ {move3} {cm8} {move3+1n} {cm7}
++ {move4} {cm7} {move4+1n} {cm6}
++ {move5} {cm6} {move5+1n} {cm5}
++ {move6} {cm5} {move6+1n} {cm4}
++ {move7} {cm4} {move7+1n} {cm3}
++ {move8} {cm3} {move8+1n} {cm2}
++ {move9} {cm2} {move9+1n} {cm1}
++ {move10} {cm1} {move10+1n} {cm0}
++ {move11} {cm0} {move11+1n} 0.05
++ {move12} 0.05 {move12+1n} 0.5)
+VDIFF difference 0 PWL(0 0 {move12} 0 {move12+1n} 1.0)
+BINP inp_source 0 V = v(cm) + v(difference)/2
+BINN inn_source 0 V = v(cm) - v(difference)/2
+RINP inp_source inp 25
+RINN inn_source inn 25
+
+* Bit clock through kit gates, held low while tracking as the SAR logic holds it
+VCLK clk_source 0 PULSE(0 {vdd} {first} 0.1n 0.1n 3.025n {period})
+RCLK clk_source clk_in 50
+XCLKINV clk_b clk_in vdd vss sg13g2_inv_1
+XCLKGATE clk clk_b trkd vdd vss sg13g2_nor2_2
+
+* Track clock through a kit buffer, high from 3.3 ns after the clock edge of cycle 0 to 2.7 ns
+* before that of cycle 2
+VTRK trk_source 0 PULSE(0 {vdd} {first+3.3n} 0.1n 0.1n {period+0.05n} {cycles*period})
+RTRK trk_source trk_in 50
+XTRK trkd trk_in vdd vss sg13g2_buf_4
+
+* Sampling switches and top plates
+Xswitchp inp topp trkd vdd vss bootstrap
+Xswitchn inn topn trkd vdd vss bootstrap
+XCP topp bottomp cap_cmim w=27u l=27u $ 1.1 pF, as a DAC side
+XCN topn bottomn cap_cmim w=27u l=27u
+
+* Bench DAC and search
+* The accumulator takes a halving step against each decision of cycles 2 to 13 in the late
+* window, and the small fixed moves of the table above in the early window, which ends about
+* when a DAC side has settled after a decision. The overload raises one top plate and lowers it
+* again, as monotonic switching only lowers the higher side, so the lower side holds the pair's
+* common source where it was. It is a pulse rather than an integral, which would keep an error
+* of some 0.2 percent of it.
+VLATE late 0 PULSE(0 1 {first+2.1n} 0.1n 0.1n 0.8n {period})
+VEARLY early 0 PULSE(0 1 {first+1.2n} 0.1n 0.1n 0.8n {period})
+VOVERLOADP overload_p 0 PULSE(0 1 {first+(cycles+15)*period+1.2n} 0.9n 0.9n {period-0.9n} {2*cycles*period})
+VOVERLOADN overload_n 0 PULSE(0 1 {first+15*period+1.2n} 0.9n 0.9n {period-0.9n} {2*cycles*period})
+.func searching() {segment() < 11.5}
+.func overload() {max(0, min(2*(v(cm)-cm0), 0.98-v(cm)))}
+CACCUMULATE accumulate 0 1p
+BSEARCH 0 accumulate I = {1p/0.9n} * (searching() ? (
++ v(late) * ((cycle() > 1.5 && cycle() < 13.5) ? -step*pow(2, 2-cycle())*(v(outp)-v(outn))/v(vdd) : 0) +
++ v(early) * ((cycle() > 12.5 && cycle() < 13.5) ? overdrive : (cycle() > 13.5 && cycle() < 14.5) ? -2*overdrive :
++ (cycle() > 15.5 && cycle() < 16.5 && even()) ? 2*overdrive : 0)) : 0)
+BBOTTOMP bottomp 0 V = 0.5 + v(accumulate)/2 + overload()*v(overload_p)
+BBOTTOMN bottomn 0 V = 0.5 - v(accumulate)/2 + overload()*v(overload_n)
 
 * Device under test, each output loaded by four kit inputs and its wire
-XDUT inp inn clk outp outn vdd_cmp vss comparator
+XDUT topp topn clk trkd vbp outp outn vdd_cmp vss comparator
 XLP1 load_p1 outp vdd vss sg13g2_inv_1
 XLP2 load_p2 outp vdd vss sg13g2_inv_1
 XLP3 load_p3 outp vdd vss sg13g2_inv_1
@@ -36,81 +118,243 @@ XLN4 load_n4 outn vdd vss sg13g2_inv_1
 CWP outp vss 5f $ estimated wire load
 CWN outn vss 5f $ estimated wire load
 
+* Give the floating top plates a DC path of 1 Tohm, without which the operating point can fail
+.option rshunt=1e12
+
 .control
-save v(vdd) v(clk) v(inp) v(inn) v(outp) v(outn) i(vddc)
-let pass = 0
-while pass < 2
-  tran 20p 812.5n
-  let period = 6.25n
-  let half = 0.5 * v(vdd)[0]
-  let difference = v(inp) - v(inn)
-  let segment = 0
-  while segment < 2
+save v(vdd) v(clk) v(trkd) v(topp) v(topn) v(outp) v(outn) v(cm) i(vddc)
+save v(xdut.preamp_p) v(xdut.preamp_n) v(xdut.short)
+save @n.xdut.xptail.nsg13_lv_pmos[ids]
+save @n.xdut.xpinp.nsg13_lv_pmos[vds] @n.xdut.xpinp.nsg13_lv_pmos[vdss]
+save @n.xdut.xpinn.nsg13_lv_pmos[vds] @n.xdut.xpinn.nsg13_lv_pmos[vdss]
+echo "comparator: simulating 13 segments"
+tran 0.1n 1440n
+rusage time
+echo "comparator: measuring"
 
-* Find the first cycle of the ramp that OUTP wins
-    let t_start = segment * 437.5n
-    unlet t_flip
-    meas tran t_flip when v(outp)=$&half rise=1 td=$&t_start > /dev/null
-    let cycle = floor((t_flip - 2n) / period)
+let period = 6.25n
+let first = 2n
+let cycles = 18
+let lsb = 2/1024
+let half = 0.5 * v(vdd)[0]
+let top = v(topp) - v(topn)
+let preamp = v(xdut.preamp_p) - v(xdut.preamp_n)
+let tail = abs(@n.xdut.xptail.nsg13_lv_pmos[ids])
+let margin_p = abs(@n.xdut.xpinp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpinp.nsg13_lv_pmos[vdss])
+let margin_n = abs(@n.xdut.xpinn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpinn.nsg13_lv_pmos[vdss])
+let failures = 0
 
-* Interpolate the offset between that cycle and the one before
-    let edge = cycle + 1
-    unlet t_edge t_before d_now d_before
-    meas tran t_edge when v(clk)=$&half rise=$&edge > /dev/null
-    meas tran t_before when v(clk)=$&half rise=$&cycle > /dev/null
-    let t_read = t_edge - 10p
-    meas tran d_now find difference at=$&t_read > /dev/null
-    let t_read = t_before - 10p
-    meas tran d_before find difference at=$&t_read > /dev/null
-    let offset = (d_now + d_before) / 2
-    echo pass $&pass common mode segment $&segment flips at cycle $&cycle with offset $&offset V
-
-* Time the decision of the first cycle with at least 0.5 mV of overdrive
-    let step = d_now - d_before
-    let later = cycle + ceil((offset + 0.5m - d_now) / step)
-    let edge = later + 1
-    unlet t_resolve t_output
-    meas tran t_resolve when v(clk)=$&half rise=$&edge > /dev/null
-    meas tran t_output when v(outp)=$&half rise=1 td=$&t_resolve > /dev/null
-    let resolve = t_output - t_resolve
-    echo pass $&pass common mode segment $&segment resolves in $&resolve s at cycle $&later
-    if segment = 0
-      set offset_msb = "$&offset"
-      set resolve_msb = "$&resolve"
-    else
-      set offset_lsb = "$&offset"
-      set resolve_lsb = "$&resolve"
+* Tail current and pair saturation over two cycles of the searches at 0 V and 0.50 V
+* A common-mode step moves VBP through the tail's gate-drain overlap, and the bias settles
+* over some 20 ns, so the tail is read at the end of each search.
+let segment = 0
+while segment < 2
+  let t_from = first + (cycles * segment + 12) * period
+  let t_to = t_from + 2 * period
+  let current = -1
+  meas tran current avg tail from=$&t_from to=$&t_to > /dev/null
+  if current <= 0
+    echo "Error: the tail current measure failed in segment $&segment"
+    let failures = failures + 1
+  end
+  if segment = 0
+    let tail_0v00 = current
+    let t_read = first + (cycles * segment + 1) * period + 3.3n
+    let pair_p = -1
+    let pair_n = -1
+    meas tran pair_p find margin_p at=$&t_read > /dev/null
+    meas tran pair_n find margin_n at=$&t_read > /dev/null
+    if pair_p = -1 or pair_n = -1
+      echo "Error: the pair saturation read failed"
+      let failures = failures + 1
     end
-    let segment = segment + 1
+    let pair_margin = min(pair_p, pair_n)
+  else
+    let tail_0v50 = current
   end
-
-* Centre a fine sweep on the offsets just found
-  if pass = 0
-    alterparam span = 1.5m
-    alterparam center_msb = $offset_msb
-    alterparam center_lsb = $offset_lsb
-    reset
-  end
-  let pass = pass + 1
+  let segment = segment + 1
 end
 
-* Clock energy over the fine sweep at 0.50 V
-unlet charge
-meas tran charge integ i(vddc) from=0 to=375n > /dev/null
+* Offset, resolve time and recovery of each sampled segment
+let offsets = vector(12)
+let resolves = vector(12)
+let gains = vector(12)
+let overdrive_min = 1
+let recovery = 0
+let segment = 0
+while segment < 12
+  let base = cycles * segment
+
+* Read the top plates and preamplifier just before the two resolve decisions
+  let t_plus = first + (base + 14) * period - 0.1n
+  let t_minus = first + (base + 15) * period - 0.1n
+  let d_plus = 10
+  let d_minus = 10
+  let p_plus = 10
+  let p_minus = 10
+  meas tran d_plus find top at=$&t_plus > /dev/null
+  meas tran d_minus find top at=$&t_minus > /dev/null
+  meas tran p_plus find preamp at=$&t_plus > /dev/null
+  meas tran p_minus find preamp at=$&t_minus > /dev/null
+  if d_plus = 10 or d_minus = 10 or p_plus = 10 or p_minus = 10
+    echo "Error: the top-plate read failed in segment $&segment"
+    let failures = failures + 1
+  end
+  let offsets[segment] = (d_plus + d_minus) / 2
+  let overdrive = (d_plus - d_minus) / 2 / lsb
+  let overdrive_min = min(overdrive_min, overdrive)
+  let gains[segment] = (p_plus - p_minus) / (d_plus - d_minus)
+
+* Compare the top plates after the overload with those before it
+  let t_recovered = first + (base + 17) * period - 0.1n
+  let d_recovered = 10
+  meas tran d_recovered find top at=$&t_recovered > /dev/null
+  if d_recovered = 10
+    echo "Error: the top-plate read failed in segment $&segment"
+    let failures = failures + 1
+  end
+  if (segment % 2) = 0
+    let recovery = max(recovery, abs(d_recovered - d_plus))
+  else
+    let recovery = max(recovery, abs(d_recovered - d_minus))
+  end
+
+* Time the decisions of cycles 14, 15 and 17 from the clock pin to the output that should rise
+  let offset = offsets[segment]
+  let slowest = 0
+  let check = 0
+  while check < 3
+    if check = 0
+      let cycle = 14
+      let rising_p = 1
+    end
+    if check = 1
+      let cycle = 15
+      let rising_p = 0
+    end
+    if check = 2
+      let cycle = 17
+      let rising_p = ((segment % 2) = 0)
+    end
+    let t_edge = first + (base + cycle) * period - 0.1n
+    let t_clock = -1
+    let t_output = -1
+    meas tran t_clock when v(clk)=$&half rise=1 td=$&t_edge > /dev/null
+    if rising_p
+      meas tran t_output when v(outp)=$&half rise=1 td=$&t_clock > /dev/null
+    else
+      meas tran t_output when v(outn)=$&half rise=1 td=$&t_clock > /dev/null
+    end
+    let resolve = t_output - t_clock
+    if t_clock < t_edge or resolve < 0 or resolve > 2.5n
+      echo "Error: decision of cycle $&cycle in segment $&segment is wrong or unresolved"
+      let failures = failures + 1
+    end
+    let slowest = max(slowest, resolve)
+    let check = check + 1
+  end
+  let resolves[segment] = slowest
+  echo "comparator: segment $&segment offset $&offset V, overdrive $&overdrive LSB, after the overload $&d_recovered V, slowest decision $&slowest s"
+  let segment = segment + 1
+end
+
+* Kick of each decision on the held full-scale input
+let kick = 0
+let cycle = 2
+while cycle < 13
+  let t_before = first + (cycles * 12 + cycle) * period - 0.1n
+  let t_after = t_before + period
+  let d_before = 10
+  let d_after = 10
+  meas tran d_before find top at=$&t_before > /dev/null
+  meas tran d_after find top at=$&t_after > /dev/null
+  if d_before = 10 or d_after = 10
+    echo "Error: the top-plate read failed in the kick segment"
+    let failures = failures + 1
+  end
+  let kick = max(kick, abs(d_after - d_before))
+  let cycle = cycle + 1
+end
+
+* Release of the preamplifier short after the track edge
+let t_track = -1
+let t_release = -1
+meas tran t_track when v(trkd)=$&half fall=1 td=10n > /dev/null
+meas tran t_release when v(xdut.short)=$&half fall=1 td=10n > /dev/null
+let release = t_release - t_track
+if t_track < 0 or release < 0
+  echo "Error: the release measure failed"
+  let failures = failures + 1
+end
+
+* Comparator supply current over the decisions at 0.50 V common mode
+let t_from = first + (cycles + 2) * period
+let t_to = first + (2 * cycles) * period
+let supply = 1
+meas tran supply avg i(vddc) from=$&t_from to=$&t_to > /dev/null
+if supply >= 0
+  echo "Error: the supply current measure failed"
+  let failures = failures + 1
+end
 
 * Figures
-let offset_msb_mv = 1000 * $offset_msb
-let offset_lsb_mv = 1000 * $offset_lsb
+let tail_0v00_ua = 1e6 * tail_0v00
+let tail_0v50_ua = 1e6 * tail_0v50
+let tail_change_pct = 100 * abs(tail_0v00 - tail_0v50) / tail_0v00
+let preamp_current_ua = 1e6 * max(tail_0v00, tail_0v50)
+let pair_margin_mv = 1000 * pair_margin
+let offset_0v00_mv = 1000 * offsets[0]
+let offset_msb_mv = 1000 * offsets[1]
+let offset_lsb_mv = 1000 * offsets[11]
 let offset_shift_mv = abs(offset_msb_mv - offset_lsb_mv)
-let resolve_msb_ns = 1e9 * $resolve_msb
-let resolve_lsb_ns = 1e9 * $resolve_lsb
-let resolve_ns = (resolve_msb_ns + resolve_lsb_ns + abs(resolve_msb_ns - resolve_lsb_ns)) / 2
-let energy_fj = -1e15 * charge * v(vdd)[0] / 60
+let offset_bit9_mv = 1000 * offsets[1]
+let offset_bit8_mv = 1000 * offsets[2]
+let offset_bit7_mv = 1000 * offsets[3]
+let offset_bit6_mv = 1000 * offsets[4]
+let offset_bit5_mv = 1000 * offsets[5]
+let offset_bit4_mv = 1000 * offsets[6]
+let offset_bit3_mv = 1000 * offsets[7]
+let offset_bit2_mv = 1000 * offsets[8]
+let offset_bit1_mv = 1000 * offsets[9]
+let offset_bit0_mv = 1000 * offsets[10]
+let offset_spread_mv = 1000 * (vecmax(offsets[1,10]) - vecmin(offsets[1,10]))
+let resolve_ns = 1e9 * vecmax(resolves)
+let overdrive_lsb = overdrive_min
+let gain_0v50 = gains[1]
+let gain_0v05 = gains[11]
+let kick_lsb = kick / lsb
+let recovery_lsb = recovery / lsb
+let release_ns = 1e9 * release
+let supply_ua = -1e6 * supply
+echo "tail_0v00_ua = $&tail_0v00_ua"
+echo "tail_0v50_ua = $&tail_0v50_ua"
+echo "tail_change_pct = $&tail_change_pct"
+echo "preamp_current_ua = $&preamp_current_ua"
+echo "pair_margin_mv = $&pair_margin_mv"
+echo "offset_0v00_mv = $&offset_0v00_mv"
 echo "offset_msb_mv = $&offset_msb_mv"
 echo "offset_lsb_mv = $&offset_lsb_mv"
 echo "offset_shift_mv = $&offset_shift_mv"
+echo "offset_bit9_mv = $&offset_bit9_mv"
+echo "offset_bit8_mv = $&offset_bit8_mv"
+echo "offset_bit7_mv = $&offset_bit7_mv"
+echo "offset_bit6_mv = $&offset_bit6_mv"
+echo "offset_bit5_mv = $&offset_bit5_mv"
+echo "offset_bit4_mv = $&offset_bit4_mv"
+echo "offset_bit3_mv = $&offset_bit3_mv"
+echo "offset_bit2_mv = $&offset_bit2_mv"
+echo "offset_bit1_mv = $&offset_bit1_mv"
+echo "offset_bit0_mv = $&offset_bit0_mv"
+echo "offset_spread_mv = $&offset_spread_mv"
 echo "resolve_ns = $&resolve_ns"
-echo "energy_fj = $&energy_fj"
+echo "overdrive_lsb = $&overdrive_lsb"
+echo "gain_0v50 = $&gain_0v50"
+echo "gain_0v05 = $&gain_0v05"
+echo "kick_lsb = $&kick_lsb"
+echo "recovery_lsb = $&recovery_lsb"
+echo "release_ns = $&release_ns"
+echo "supply_ua = $&supply_ua"
+echo "failed_checks = $&failures"
 .endc
 
 .end

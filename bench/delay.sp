@@ -37,7 +37,7 @@ XB1 trim1 trimsource1 vdd 0 sg13g2_buf_1
 XB0 trim0 trimsource0 vdd 0 sg13g2_buf_1
 
 Xcore clks clkb pd rst_n ibias trim4 trim3 trim2 trim1 trim0
-+ trkd0 trkd1 phase clksg clkbg vdd 0 core
++ trkd0 trkd1 phase clksg clkbg vbp vdd 0 core
 
 * Channel clock loads
 XL0 trkd0 insource vdd 0 channel_clock_load
@@ -49,6 +49,13 @@ XK1 clkb_load1 clkbg vdd vdd 0 sg13g2_nand2_1
 Cclkbg clkbg 0 20f $ estimated wire load to both channels
 XK2 clks_load clksg vdd 0 sg13g2_buf_1
 XK3 phase_load phase vdd 0 sg13g2_buf_1
+
+* Preamplifier bias load of both channels
+XTAIL0 tail0 vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XTAIL1 tail1 vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+RTAIL0 tail0 0 40k $ holds each drain near the level of a common source
+RTAIL1 tail1 0 40k
+Cvbp vbp 0 20f $ estimated wire load to both channels
 
 * Give floating nodes a DC path of 1 Gohm, without which the operating point can fail under mismatch
 .option rshunt=1e9

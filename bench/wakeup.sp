@@ -43,9 +43,9 @@ XBHIGH1 high_trim1 vdd vdd 0 sg13g2_buf_1
 XBHIGH0 high_trim0 vdd vdd 0 sg13g2_buf_1
 
 Xlow clks_low clkb_low pd_low rst_low ibias_low low_trim4 low_trim3 low_trim2 low_trim1 low_trim0
-+ low_trkd0 low_trkd1 low_phase low_clksg low_clkbg vdd 0 core
++ low_trkd0 low_trkd1 low_phase low_clksg low_clkbg low_vbp vdd 0 core
 Xhigh clks_high clkb_high pd_high rst_high ibias_high high_trim4 high_trim3 high_trim2 high_trim1 high_trim0
-+ high_trkd0 high_trkd1 high_phase high_clksg high_clkbg vdd 0 core
++ high_trkd0 high_trkd1 high_phase high_clksg high_clkbg high_vbp vdd 0 core
 
 * Channel clock loads of both cores
 XLLOW0 low_trkd0 insource vdd 0 channel_clock_load
@@ -64,6 +64,18 @@ XKHIGH1 high_load1 high_clkbg vdd vdd 0 sg13g2_nand2_1
 Cclkbghigh high_clkbg 0 20f $ estimated wire load to both channels
 XKHIGH2 high_load2 high_clksg vdd 0 sg13g2_buf_1
 XKHIGH3 high_load3 high_phase vdd 0 sg13g2_buf_1
+
+* Preamplifier bias loads of both channels of each core
+XTAILLOW0 low_tail0 low_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XTAILLOW1 low_tail1 low_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XTAILHIGH0 high_tail0 high_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XTAILHIGH1 high_tail1 high_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+RTAILLOW0 low_tail0 0 40k $ holds each drain near the level of a common source
+RTAILLOW1 low_tail1 0 40k
+RTAILHIGH0 high_tail0 0 40k
+RTAILHIGH1 high_tail1 0 40k
+Cvbplow low_vbp 0 20f $ estimated wire load to both channels
+Cvbphigh high_vbp 0 20f $ estimated wire load to both channels
 
 * Give floating nodes a DC path of 1 Gohm, without which the operating point can fail under mismatch
 .option rshunt=1e9

@@ -1,6 +1,6 @@
 * WILCA bias
 
-.subckt bias IBIAS PD VBN VDD VSS
+.subckt bias IBIAS PD VBN VBP VDD VSS
 
 * Bias diode
 XNdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one finger of the starving mirror, 0.5 um long, since a longer one would put more than 1 pF on VBN
@@ -15,5 +15,13 @@ XNinvert power_up PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps
 XNpass IBIAS power_up VBN VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ both halves sit near threshold at mid-rail at slow_cold, so they are wide
 XPpass IBIAS PD VBN VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XNclamp VBN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds both starving mirrors off in power-down
+
+* Preamplifier bias
+* VBP sets both comparators' preamplifier tails. It follows VBN, so it is off in power-down with the
+* starving mirrors, and the pull-up below holds both tails off.
+XNmirror VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the bias diode, 10 uA
+XPdiode VBP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ same as each preamplifier tail, so both tails carry 10 uA
+XPrelease VBP power_up VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds both tails off in power-down
+XCsteady VBP VDD cap_cmim w=26u l=26u $ about 1 pF to VDD, so a common-mode step in one channel's preamplifier moves the other's tail gate by little
 
 .ends bias

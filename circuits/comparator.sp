@@ -1,6 +1,30 @@
-* StrongARM comparator
+* Preamplified StrongARM comparator
 
-.subckt comparator INP INN CLK OUTP OUTN VDD VSS
+.subckt comparator INP INN CLK TRKD VBP OUTP OUTN VDD VSS
+
+* Preamplifier tail
+XPtail common VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ copy of the bias diode for 10 uA; long for output resistance, wide for 0.17 V of headroom at 0.50 V common mode at slow_cold
+
+* Preamplifier pair
+* The n-well is tied to the common source, so the pair's threshold and gate charge do not move with
+* the input common mode, which walks from 0.50 V to 0.015 V within a conversion.
+XPinp preamp_n INP common common sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ wide for weak inversion, so the tail keeps its headroom; 0.3 um long, because the gate charge that the input steers grows with the square of the length
+XPinn preamp_p INN common common sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+
+* Preamplifier loads
+XRloadp preamp_p VSS VSS rppd w=0.5u l=46u $ about 22 kohm at fast_hot, where the pair's source sits lowest at 0 V common mode, so the pair stays saturated there
+XRloadn preamp_n VSS VSS rppd w=0.5u l=46u
+
+* Output short while tracking
+* TRKD reaches this delay and the sampling switches together. The short is released about 0.3 ns
+* after the switches open, so outputs saturated by the input at the hold edge cannot carry it into
+* the held charge through the pair's gate-drain overlap.
+XNdelay tracking TRKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, one small load on TRKD
+XPdelay tracking TRKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up into the plate below sets the release delay
+XCdelay tracking VSS cap_cmim w=3.5u l=3.5u $ about 20 fF for 0.3 ns at tt
+XNrelease short tracking VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPrelease short tracking VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives one small gate
+XNshort preamp_p short preamp_n VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1 kohm against the 22 kohm loads, with little load on the outputs
 
 * Clock inverters
 XC1N clock1 CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one kit input of load on CLK
@@ -10,15 +34,13 @@ XC2P clock2 clock1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 XC3N reset clock2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the tail gate and four reset switches
 XC3P reset clock2 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Tail and input pair
-XMT tail reset VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ a switch, so that the tail node stays high enough for 0.50 V common mode at 1.08 V
-XM1 drain_p INP tail VDD sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ wide for current at 0.50 V common mode, 2.4 um2 for matching
-XM2 drain_n INN tail VDD sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* Latch tail and input pair
+XMT tail reset VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ a switch, wide so that the input pair sets the current
+XM1 drain_p preamp_p tail VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ small, so each preamplifier output carries little load and recovers within a bit period
+XM2 drain_n preamp_n tail VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * Latch
-* Near 0 V common mode the input pair runs at a large overdrive and has little gain before the latch
-* takes over, so the latch mismatch sets most of the offset shift. These devices are long for matching.
-XM3 latch_p latch_n drain_p VDD sg13_lv_pmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM3 latch_p latch_n drain_p VDD sg13_lv_pmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ small; a latch of twice the area decided 0.36 ns later at tt and moved the offset more with common mode
 XM4 latch_n latch_p drain_n VDD sg13_lv_pmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM5 latch_p latch_n VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 latch_n latch_p VSS VSS sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,7 +50,6 @@ XR1 drain_p reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 XR2 drain_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR3 latch_p reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR4 latch_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XR5 tail reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the input pair off, so that its gate load on the DAC stays linear
 
 * Output buffers, identical on both sides
 XB1N buffer_p latch_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on the latch

@@ -1,9 +1,9 @@
 * WILCA core
 
 .subckt core CLKS CLKB PD RST_N IBIAS TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
-+ TRKD0 TRKD1 PHASE CLKSG CLKBG VDD VSS
++ TRKD0 TRKD1 PHASE CLKSG CLKBG VBP VDD VSS
 
-Xbias IBIAS PD VBN VDD VSS bias
+Xbias IBIAS PD VBN VBP VDD VSS bias
 Xphase CLKS CLKB PD RST_N TRK0 TRK1 PHASE CLKSG CLKBG VDD VSS phase_gen
 
 * Delay lines
