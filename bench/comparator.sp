@@ -9,7 +9,7 @@ Comparator testbench
 * |---|---|---|
 * | 2 to 13 | binary search from 0 in steps of 16 mV down to 8 uV | offset |
 * | 14, 15 | offset plus and minus 0.56 LSB of the bottom plates, about 0.51 LSB | resolve time, and the offset as their midpoint |
-* | 16 | an overload of one side, up to twice the common mode above that of bit 0 | overload |
+* | 16 | one side raised by twice the common mode above that of bit 0, at most 0.48 V | overload |
 * | 17 | 0.51 LSB the other way from the offset | recovery within one bit period |
 *
 * Segment 0 samples at 0 V common mode, segments 1 to 10 at the common modes of bits 9 to 0,

@@ -18,10 +18,11 @@ XNclamp VBN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 
 * Preamplifier bias
 * VBP sets both comparators' preamplifier tails. It follows VBN, so it is off in power-down with the
-* starving mirrors, and the pull-up below holds both tails off.
+* starving mirrors, and the pull-up below holds both tails off. VBP carries no decoupling cap, which
+* would hold it near VDD after the supply ramps and after power-down, so that the first conversions
+* would find both preamplifiers starved.
 XNmirror VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the bias diode, 10 uA
 XPdiode VBP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ same as each preamplifier tail, so both tails carry 10 uA
 XPrelease VBP power_up VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds both tails off in power-down
-XCsteady VBP VDD cap_cmim w=26u l=26u $ about 1 pF to VDD, so a common-mode step in one channel's preamplifier moves the other's tail gate by little
 
 .ends bias

@@ -3,7 +3,7 @@
 .subckt comparator INP INN CLK TRKD VBP OUTP OUTN VDD VSS
 
 * Preamplifier tail
-XPtail common VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ copy of the bias diode for 10 uA; long for output resistance, wide for 0.17 V of headroom at 0.50 V common mode at slow_cold
+XPtail common VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ copy of the bias diode for 10 uA; 2 um long for output resistance and wide for a saturation voltage near 0.13 V, since the pair leaves it only 0.17 V at 0.50 V common mode at slow_cold
 
 * Preamplifier pair
 * The n-well is tied to the common source, so the pair's threshold and gate charge do not move with
