@@ -26,8 +26,8 @@ IBIAS 0 ibias 10u
 VPD pd_source 0 0
 RPD pd_source pd 50
 XBIAS ibias pd vbn vbp vdd vss bias
-XOTHER other vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-ROTHER other vss 40k $ holds the drain near the level of a common source
+XOTHER other vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+ROTHER other vss 110k $ holds the drain near the level of a common source
 CVBP vbp vss 20f $ estimated wire load
 
 * Schedule

@@ -10,7 +10,9 @@
 * Keep trtol at its default, which ngspice otherwise cuts to 1 for the controller's XSPICE devices.
 * Gear at reltol 1e-3 takes less than half the time of reltol 1e-4. Trapezoidal integration is a
 * quarter faster still but stopped with a time step too small within conversions at every corner.
-.option xtrtol=7 reltol=1e-3 method=gear
+* Give currents an absolute tolerance of 100 pA. At the default 1 pA a cut step never converged
+* again and runs stopped with a time step too small, at a fixed step naming the branch of VDDL.
+.option xtrtol=7 reltol=1e-3 method=gear abstol=1e-10
 
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with

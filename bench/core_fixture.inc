@@ -44,10 +44,10 @@ XK2 clks_load clksg vdd 0 sg13g2_buf_1
 XK3 phase_load phase vdd 0 sg13g2_buf_1
 
 * Preamplifier bias load of both channels
-XTAIL0 tail0 vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XTAIL1 tail1 vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-RTAIL0 tail0 0 40k $ holds each drain near the level of a common source
-RTAIL1 tail1 0 40k
+XTAIL0 tail0 vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+XTAIL1 tail1 vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+RTAIL0 tail0 0 110k $ holds each drain near the level of a common source
+RTAIL1 tail1 0 110k
 Cvbp vbp 0 20f $ estimated wire load to both channels
 
 * Give floating nodes a DC path of 1 Gohm, without which the operating point can fail under mismatch

@@ -66,14 +66,14 @@ XKHIGH2 high_load2 high_clksg vdd 0 sg13g2_buf_1
 XKHIGH3 high_load3 high_phase vdd 0 sg13g2_buf_1
 
 * Preamplifier bias loads of both channels of each core
-XTAILLOW0 low_tail0 low_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XTAILLOW1 low_tail1 low_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XTAILHIGH0 high_tail0 high_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XTAILHIGH1 high_tail1 high_vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-RTAILLOW0 low_tail0 0 40k $ holds each drain near the level of a common source
-RTAILLOW1 low_tail1 0 40k
-RTAILHIGH0 high_tail0 0 40k
-RTAILHIGH1 high_tail1 0 40k
+XTAILLOW0 low_tail0 low_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+XTAILLOW1 low_tail1 low_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+XTAILHIGH0 high_tail0 high_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+XTAILHIGH1 high_tail1 high_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+RTAILLOW0 low_tail0 0 110k $ holds each drain near the level of a common source
+RTAILLOW1 low_tail1 0 110k
+RTAILHIGH0 high_tail0 0 110k
+RTAILHIGH1 high_tail1 0 110k
 Cvbplow low_vbp 0 20f $ estimated wire load to both channels
 Cvbphigh high_vbp 0 20f $ estimated wire load to both channels
 

@@ -21,8 +21,8 @@ XNclamp VBN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 * starving mirrors, and the pull-up below holds both tails off. VBP carries no decoupling cap, which
 * would hold it near VDD after the supply ramps and after power-down, so that the first conversions
 * would find both preamplifiers starved.
-XNmirror VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the bias diode, 10 uA
-XPdiode VBP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ same as each preamplifier tail, so both tails carry 10 uA
+XNmirror VBP VBN VSS VSS sg13_lv_nmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ 0.4 of the bias diode, 4 uA, which leaves the small preamplifier pair enough source-gate headroom at slow_cold
+XPdiode VBP VBP VDD VDD sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u $ same as each preamplifier tail, so both tails carry 4 uA
 XPrelease VBP power_up VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds both tails off in power-down
 
 .ends bias

@@ -3,17 +3,17 @@
 .subckt comparator INP INN CLK TRKD VBP OUTP OUTN VDD VSS
 
 * Preamplifier tail
-XPtail common VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ copy of the bias diode for 10 uA; 2 um long for output resistance and wide for a saturation voltage near 0.13 V, since the pair leaves it only 0.17 V at 0.50 V common mode at slow_cold
+XPtail common VBP VDD VDD sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u $ copy of the bias diode for 4 uA; 4 um long, because the common source moves 0.5 V over a conversion and a 2 um tail changed its current by 7 percent at slow_cold
 
 * Preamplifier pair
 * The n-well is tied to the common source, so the pair's threshold and gate charge do not move with
 * the input common mode, which walks from 0.50 V to 0.015 V within a conversion.
-XPinp preamp_n INP common common sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ wide for weak inversion, so the tail keeps its headroom; 0.3 um long, because the gate charge that the input steers grows with the square of the length
-XPinn preamp_p INN common common sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XPinp preamp_n INP common common sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 1.2 um2 of gate, because the gate charge that the input steers bent the MSB step by 2.2 LSB with a 32u/0.3u pair; 0.2 um long, since the drain-induced barrier lowering of a 0.13 um pair moved the offset by 2 mV as the source rose 0.5 V
+XPinn preamp_p INN common common sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * Preamplifier loads
-XRloadp preamp_p VSS VSS rppd w=0.5u l=46u $ about 22 kohm at fast_hot, where the pair's source sits lowest at 0 V common mode, so the pair stays saturated there
-XRloadn preamp_n VSS VSS rppd w=0.5u l=46u
+XRloadp preamp_p VSS VSS rppd w=0.5u l=105u $ about 50 kohm at fast_hot, where the pair's source sits lowest at 0 V common mode, so the pair stays saturated there
+XRloadn preamp_n VSS VSS rppd w=0.5u l=105u
 
 * Output short while tracking
 * TRKD reaches this delay and the sampling switches together. The short is released about 0.3 ns
