@@ -26,7 +26,7 @@ IBIAS 0 ibias 10u
 VPD pd_source 0 0
 RPD pd_source pd 50
 XBIAS ibias pd vbn vbp vdd vss bias
-XOTHER other vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+XOTHER other vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 ROTHER other vss 110k $ holds the drain near the level of a common source
 CVBP vbp vss 20f $ estimated wire load
 

@@ -44,8 +44,8 @@ XK2 clks_load clksg vdd 0 sg13g2_buf_1
 XK3 phase_load phase vdd 0 sg13g2_buf_1
 
 * Preamplifier bias load of both channels
-XTAIL0 tail0 vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
-XTAIL1 tail1 vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+XTAIL0 tail0 vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
+XTAIL1 tail1 vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 RTAIL0 tail0 0 110k $ holds each drain near the level of a common source
 RTAIL1 tail1 0 110k
 Cvbp vbp 0 20f $ estimated wire load to both channels

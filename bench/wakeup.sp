@@ -66,10 +66,10 @@ XKHIGH2 high_load2 high_clksg vdd 0 sg13g2_buf_1
 XKHIGH3 high_load3 high_phase vdd 0 sg13g2_buf_1
 
 * Preamplifier bias loads of both channels of each core
-XTAILLOW0 low_tail0 low_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
-XTAILLOW1 low_tail1 low_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
-XTAILHIGH0 high_tail0 high_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
-XTAILHIGH1 high_tail1 high_vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u
+XTAILLOW0 low_tail0 low_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
+XTAILLOW1 low_tail1 low_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
+XTAILHIGH0 high_tail0 high_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
+XTAILHIGH1 high_tail1 high_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 RTAILLOW0 low_tail0 0 110k $ holds each drain near the level of a common source
 RTAILLOW1 low_tail1 0 110k
 RTAILHIGH0 high_tail0 0 110k

@@ -21,8 +21,8 @@ XNclamp VBN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 * starving mirrors, and the pull-up below holds both tails off. VBP carries no decoupling cap, which
 * would hold it near VDD after the supply ramps and after power-down, so that the first conversions
 * would find both preamplifiers starved.
-XNmirror VBP VBN VSS VSS sg13_lv_nmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ 0.4 of the bias diode, 4 uA, which leaves the small preamplifier pair enough source-gate headroom at slow_cold
-XPdiode VBP VBP VDD VDD sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u $ same as each preamplifier tail, so both tails carry 4 uA
+XNmirror VBP VBN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the bias diode, 10 uA, which brings VBP down from VDD within about 65 ns after power-up or power-down
+XPdiode VBP VBP VDD VDD sg13_lv_pmos w=48u l=3u ng=12 as=10.92p ad=9.12p ps=65.46u pd=52.56u $ 2.5 times each preamplifier tail, so each tail carries 4 uA while VBP holds only about 1.5 pF of gate
 XPrelease VBP power_up VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds both tails off in power-down
 
 .ends bias

@@ -3,7 +3,7 @@
 .subckt comparator INP INN CLK TRKD VBP OUTP OUTN VDD VSS
 
 * Preamplifier tail
-XPtail common VBP VDD VDD sg13_lv_pmos w=64u l=4u ng=16 as=14.56p ad=12.16p ps=87.28u pd=70.08u $ copy of the bias diode for 4 uA; 4 um long, because the common source moves 0.5 V over a conversion and a 2 um tail changed its current by 7 percent at slow_cold
+XPtail common VBP VDD VDD sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u $ 0.4 of the bias diode for 4 uA; 3 um long, because the common source moves 0.5 V over a conversion and a 2 um tail changed its current by 5.7 percent at slow_cold
 
 * Preamplifier pair
 * The n-well is tied to the common source, so the pair's threshold and gate charge do not move with
@@ -35,7 +35,7 @@ XC3N reset clock2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 XC3P reset clock2 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Latch tail and input pair
-XMT tail reset VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ a switch, wide so that the input pair sets the current
+XMT tail reset VDD VDD sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ a switch; 0.2 um long, because with a 0.13 um switch the latch offset seen through the preamplifier moved 0.53 mV with common mode in one of five samples
 XM1 drain_p preamp_p tail VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ small, so each preamplifier output carries little load and recovers within a bit period
 XM2 drain_n preamp_n tail VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 

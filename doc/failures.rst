@@ -30,8 +30,26 @@ Comparator
 Nonlinear input capacitance
    With its tail floating in reset, the comparator's input pair loaded the top plate with a capacitance that moved with the input, and the MSB weight was 1.9 LSB wrong at fast_hot. A small NMOS now holds the tail at VSS in reset, and the error is 0.15 LSB.
 
-Offset that moves with common mode (open)
-   At 0.05 V common mode the PMOS input pair runs at about 0.6 V of overdrive and enters triode before the latch regenerates, so latch mismatch dominates the offset. Five mismatch samples at tt give offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV and 2.0 ns at slow_cold. The shipped 12u/0.2u pair (attempt 3) resolves in 1.4 ns at slow_cold but keeps the large shift. A double-tail comparator, whose integration stops near the NMOS threshold, is the next candidate. The row ``comparator_offset_shift`` stays open.
+Offset that moves with common mode
+   The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, now holds the shift to 0.03 to 0.36 mV over the same five samples.
+
+Preamplifier tail out of saturation at slow_cold
+   The common source of the preamplifier pair sits about 0.45 V above the input, so at 0.50 V common mode and 1.08 V a tail leaves only 0.14 to 0.17 V of headroom. Tails of reasonable size sized for a saturation voltage near 0.12 V still lost 5 to 8 percent of their current there through length modulation. The pair's n-well is tied to its common source, which takes the body effect out of its source-gate voltage, and the tail is a 64u/4u copy of the bias diode at 4 uA, which leaves a change of 4.6 percent at slow_cold.
+
+Preamplifier gate charge bending the MSB step
+   A 32u/0.3u pair, wide for a low source-gate voltage, steers a gate charge that follows the input at the hold edge and returns to the top plates as the conversion balances the pair. The cdac bench, which loads one DAC side with the comparator, measured an MSB weight error of 1.65 to 2.44 LSB against 0.5 LSB, and the whole converter at tt missed codes 446 to 577 by up to 1.5 LSB, for 53.97 dB. The pair is now 6u/0.2u, which leaves an MSB weight error of 0.30 to 0.42 LSB.
+
+Offset shift of a short preamplifier pair
+   An 8u/0.13u pair gave MSB weight errors of 0.36 to 0.44 LSB, but five mismatch samples at tt gave offset shifts of 0.05 to 2.0 mV. The pair's source rises by 0.5 V over a conversion while its drains stay near 0.14 V, so a mismatch in drain-induced barrier lowering moves the offset. The 0.2 um pair keeps the shift under 0.4 mV.
+
+Pair saturation at fast_hot
+   The preamplifier outputs must stay under about 0.12 V at fast_hot, where the pair's source sits lowest at 0 V common mode. The 105 um poly loads at 4 uA leave 30 mV of margin there, which holds the preamplifier gain near 2.6 to 2.9.
+
+Preamplifier starved after the supply ramp
+   A 1 pF cap from VBP to VDD held both tails off after the supply ramp, because the bias gate rose with the supply and came down only on the mirror current. The tails carried 5.5 uA of 10 uA when channel 1 converted its first sample 75 ns after the ramp, and the first sample of each sine segment read code 0. VBP now carries no decoupling, and the tails settle from power-down in about 72 ns.
+
+Overload in the comparator bench
+   Raising one plate and lowering the other drove the pair's common source up by 0.43 V on its tail current, and two of six samples decided wrongly. Monotonic switching only ever lowers the higher side, so the comparator bench now raises one plate and lowers it again. An overload applied through the bench DAC's integrator also left 0.2 percent of it behind, which read as a recovery error of 0.5 LSB, so the overload is now a pulse.
 
 Core
 ----
@@ -71,6 +89,15 @@ Register-based sequencer too heavy to simulate
 
 Settling at slow_cold with the register-based logic
    Two registers between VALID and the DAC left 4.73 ns for settling at slow_cold, under the 5 ns planned. The latch-based logic sets the DAC switch from the comparator output through one gate and one latch.
+
+Counter-based SAR logic too heavy to simulate
+   The Johnson counter, its decode and the set-reset latches still held 798 transistors a channel, two thirds of the whole circuit. The logic now sequences itself. Each bit is held reset until the bit before it is decided, a decided side locks out the other, and a parity flop that toggles when both comparator outputs return low sends odd and even decisions on separate lines, so a decision cannot set the bit it has just released. The code latches are mux2 cells with their output fed back. The count is 500 transistors a channel, and a sine segment at tt takes 20.5 processor minutes where it took 42 to 45.
+
+Settling at slow_cold with the self-sequencing logic
+   The first self-sequencing logic fed the decision lines through an inverter and a NOR and drove the small bits with nor2_1 cells, and left 5.015 ns of settling at slow_cold. Each bit output rose through two series PMOS. The decision lines are now and2_2 cells fed from the comparator, every bit output is a nor2_2, and the CLKB gate is a nand2_2, for 5.12 ns.
+
+Dither released late
+   With a dlygate4sd3 cell the dither moved 0.65 ns after the hold edge at tt and 0.94 ns at slow_cold. A dlygate4sd1 cell gives 0.42, 0.66 and 0.30 ns at tt, slow_cold and fast_hot.
 
 Whole converter
 ---------------
