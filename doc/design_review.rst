@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of WILCA was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan added cases C1 to C3. The table keeps each finding that held, its fix, and the test or run that covers it. Where a finding is not covered yet, the table says so, and the missing check stands in ``signoff/pending``.
+The plan of WILCA was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan added cases C1 to C3, and the review of the first cut added R1 to R8. The table keeps each finding that held, its fix, and the test or run that covers it. Where a finding is not covered yet, the table says so, and the missing check stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - A 3.4 us whole-circuit record at reltol 1e-4 takes 20 to 60 minutes on one core.
      - Major
      - A 200 ns pilot at the final tolerance sets the record length, each whole-circuit run stays under 30 minutes, and CI reports its wall time. The sine record runs as two segments of sixteen samples and the sign bench as two runs, each from reset.
-     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. A sign run takes 48.6 to 50.6 minutes and a sine segment 42 to 45, so the budget is not met for either yet. The CI run on a clean clone took 110 minutes and 792 processor minutes on 8 cores.
+     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. With the self-sequencing SAR logic a sine segment takes 22.8 to 23.2 processor minutes and a sign run 26.0 to 26.7, within the 30 minutes planned. CI prints its wall and processor time.
    * - DR8
      - The bootstrap rule "every terminal pair within VDD" cannot hold, because the switch's gate reaches VDD + VIN while its bulk is at VSS.
      - Minor
@@ -67,3 +67,43 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - Major
      - The controller is clocked by CLKSG, the phase generator's CLKS buffer, which is held in power-down.
      - The flow's power report is not built yet, so the controller's share is not yet added to active_power_uw or current_ua.
+   * - R1
+     - The comparator's offset followed the input common mode, which monotonic switching walks from 0.50 V to near 0 V in every conversion. Five samples at tt gave shifts of 0.15 to 19.5 mV, so the MSB threshold sat up to 5 LSB from those of the last bits.
+     - Critical
+     - A static preamplifier ahead of the StrongARM latch, a PMOS pair with its n-well on its common source and a tail mirrored from IBIAS.
+     - The comparator_offset_shift row with five mismatch samples at tt, which stands in ``signoff/pending`` with one sample at 0.51 mV. The comparator bench prints the offset at each bit's own common mode for the model, which is not built yet.
+   * - R2
+     - The latch's tail edge kicked both floating top plates by about 60 mV at every decision and left 0.5 to 5 mV at the last decisions, for code errors of up to 1.5 LSB and 54.02 dB at tt.
+     - Critical
+     - The preamplifier keeps the latch off the top plates.
+     - The comparator_kick row (at most 0.25 LSB on a held 1.1 pF top plate), met at every corner, and the sine_typical row, which stands in ``signoff/pending`` at 55.02 dB.
+   * - R3
+     - Preamplifier outputs saturated by the input at the hold edge carry it into the held charge through the pair's gate-drain overlap, about 3 mV with the input's sign.
+     - Critical
+     - The preamplifier outputs are shorted while TRKD tracks and released 0.19 to 0.61 ns after it falls.
+     - The sine rows, and the comparator bench's kick figure, taken with a full-scale input held at the hold edge.
+   * - R4
+     - A preamplifier tail left out of saturation at 0.50 V common mode at slow_cold loses about 21 percent of its current at the MSB decision.
+     - Major
+     - A 3 um tail at 4 uA, with the pair's body effect removed by its n-well tie.
+     - The comparator_tail_change row (at most 5 percent) at every corner.
+   * - R5
+     - The common mode ends near 0.015 V, not 0.05 V, and loads sized for 0.05 V leave the pair short of saturation at fast_hot.
+     - Minor
+     - The loads are sized for 0 V common mode at fast_hot.
+     - The comparator bench prints the pair's saturation margin at 0 V and the offsets at each bit's own common mode.
+   * - R6
+     - CI took 110 minutes and 792 processor minutes at the first cut, and would need about 970 processor minutes with the model, agreement, layout and flow added.
+     - Critical
+     - A self-sequencing SAR logic of 500 transistors a channel (798 before), and a sign bench that finds its code with short core runs in place of a 32-code sweep.
+     - The processor time that every command bench prints for each run, and the wall and processor time that .ci/run prints.
+   * - R7
+     - The slow_cold whole-circuit runs stopped with a time step too small, so sine_every_corner and sign_decision had no slow_cold figure.
+     - Major
+     - The whole-circuit decks give currents an absolute tolerance of 100 pA. The slow_cold sine segments now run to their end, but the slow_cold and fast_hot sign runs at code - 2 still stop, so the fix is not complete.
+     - The sine_every_corner and sign_decision rows at slow_cold. sign_decision stands in ``signoff/pending`` until its slow_cold and fast_hot runs finish.
+   * - R8
+     - Five mismatch samples at slow_cold gave a largest trim step of 4.33 ps against 3 ps.
+     - Major
+     - Not fixed yet. The bank switches are to be resized.
+     - The trim_step row, which stands in ``signoff/pending``.

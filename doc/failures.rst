@@ -30,11 +30,11 @@ Comparator
 Nonlinear input capacitance
    With its tail floating in reset, the comparator's input pair loaded the top plate with a capacitance that moved with the input, and the MSB weight was 1.9 LSB wrong at fast_hot. A small NMOS now holds the tail at VSS in reset, and the error is 0.15 LSB.
 
-Offset that moves with common mode
-   The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, now holds the shift to 0.03 to 0.36 mV over the same five samples.
+Offset that moves with common mode (open)
+   The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, brings the shift to 0.02 to 0.51 mV over the same five samples. With a 64u/4u tail the five samples gave 0.03 to 0.36 mV, but that tail held VBP for 300 ns after power-up (below). With the 19.2u/3u tail, sample 5 stays over the limit, and the row ``comparator_offset_shift`` stays open.
 
 Preamplifier tail out of saturation at slow_cold
-   The common source of the preamplifier pair sits about 0.45 V above the input, so at 0.50 V common mode and 1.08 V a tail leaves only 0.14 to 0.17 V of headroom. Tails of reasonable size sized for a saturation voltage near 0.12 V still lost 5 to 8 percent of their current there through length modulation. The pair's n-well is tied to its common source, which takes the body effect out of its source-gate voltage, and the tail is a 64u/4u copy of the bias diode at 4 uA, which leaves a change of 4.6 percent at slow_cold.
+   The common source of the preamplifier pair sits about 0.45 V above the input, so at 0.50 V common mode and 1.08 V a tail leaves only 0.14 to 0.17 V of headroom. Tails of reasonable size sized for a saturation voltage near 0.12 V still lost 5 to 8 percent of their current there through length modulation. The pair's n-well is tied to its common source, which takes the body effect out of its source-gate voltage, and the tail is a 19.2u/3u device at 4 uA, 0.4 of a 48u/3u diode that carries 10 uA, which leaves a change of 4.6 percent at slow_cold. A 64u/4u tail at 4 uA gave 4.1 percent but put about 4 pF on VBP. That slewed down from VDD on 4 uA for about 300 ns after the supply ramp and after power-down, and every sample of a sine segment came out compressed by about 3 percent. VBP now settles to 90 percent within 64 ns at slow_cold.
 
 Preamplifier gate charge bending the MSB step
    A 32u/0.3u pair, wide for a low source-gate voltage, steers a gate charge that follows the input at the hold edge and returns to the top plates as the conversion balances the pair. The cdac bench, which loads one DAC side with the comparator, measured an MSB weight error of 1.65 to 2.44 LSB against 0.5 LSB, and the whole converter at tt missed codes 446 to 577 by up to 1.5 LSB, for 53.97 dB. The pair is now 6u/0.2u, which leaves an MSB weight error of 0.30 to 0.42 LSB.
@@ -73,7 +73,7 @@ Floating nodes in the core bench
    The unit caps between switched banks float when a bank is off, and the core bench found no operating point. The delay and wakeup benches add a 1 Gohm shunt on every node (``rshunt``), and run at trtol 3 so that the edges of the line are placed to within a fraction of a picosecond.
 
 Unit gate mismatch (open)
-   With five mismatch samples at slow_cold the largest step reaches 4.33 ps (sample 5) against 3 ps, and three of the five samples are over. The bank switches are minimum-length NMOS whose threshold mismatch moves the charge each unit adds. The row ``trim_step`` stays open until the switches are resized.
+   With five mismatch samples at slow_cold the largest step reached 4.33 ps (sample 5) against 3 ps at the first cut, with three of the five samples over. With the preamplifier bias added to the core's bias block, the fifteen samples of the last full run give 2.11 to 3.36 ps, with three over (largest at slow_cold sample 4). The bank switches are minimum-length NMOS whose threshold mismatch moves the charge each unit adds. The row ``trim_step`` stays open until the switches are resized.
 
 SAR logic and controller
 ------------------------
@@ -124,7 +124,13 @@ Comparator kickback turned into code errors
    The comparator's tail edge kicks both DAC top plates up by about 60 mV for some 100 ps, which is faster than the drivers of the large bits respond. The drivers to VREF had twice the width of those to VSS but about half their conductance, so a side whose bottom plates sat at VREF moved further than a side whose plates sat at VSS. The common-mode kick became a differential error of about 20 mV against the side with fewer bits switched, and every decision within that margin went the wrong way. A conversion at tt ended 17 mV, or 9 LSB, from its input, with the sign of the error following the input's sign. The drivers to VREF are now 1.8 times the NMOS width, which matches their conductance within 10 percent at every corner, and the final residue of a conversion stays within 1.1 LSB at tt and slow_cold and within 2 LSB at fast_hot (200 ns runs of the whole circuit at reltol 1e-3). SINAD at tt rose from 51.96 dB to 54.02 dB.
 
 SINAD short of the typical-corner row (open)
-   Before the kickback was found, the whole converter at tt gave 54.25 dB with trapezoidal integration and 51.96 dB with gear at reltol 1e-3, and the codes missed a fitted sine by 1 to 2 LSB at 1.875 MHz as well as at 9.375 MHz. After the driver balance it gives 54.02 dB at tt against 57 dB, with misses of up to 1.5 LSB (0.66 LSB rms) that do not follow a smooth curve of the input, while an ideal 10-bit quantizer gives 60.8 dB on the same samples. The kickback left at the last decisions is 0.5 to 5 mV at tt and 3 to 12 mV at fast_hot, where the drivers to VREF are the stronger ones (200 ns runs at reltol 1e-3). Further attempts did not remove it. Before the balance, MIM caps of 30 and 60 fF on the drains of the input pair delayed the decision and lowered the final residue from 21 mV to 13.5 and 10.4 mV (reltol 1e-4), and with the balanced drivers 60 fF left the final residues as they were. A tail switch of a quarter the width did not lower the error, before the balance or after it. Caps of 20 fF from each input to the comparator's reset node, which falls as the tail rises, halved the kick at fast_hot and doubled it at tt, and 10 fF did the same by less. An input pair of half the width lowered the kick by about a third at both corners, but its final residues at fast_hot were no smaller. A static preamplifier between the DAC and the comparator, switched off with the channel, is the next step. The rows ``sine_typical`` and ``sine_every_corner`` stay open.
+   Before the kickback was found, the whole converter at tt gave 54.25 dB with trapezoidal integration and 51.96 dB with gear at reltol 1e-3. After the driver balance it gave 54.02 dB, with misses of up to 1.5 LSB, and further attempts on the first comparator did not remove them. MIM caps of 30 and 60 fF on the drains of the input pair, a tail switch of a quarter the width, caps of 10 and 20 fF from each input to the comparator's reset node, and an input pair of half the width each left the final residues of the last decisions as they were. With the preamplifier the kick left on a top plate is 0.01 to 0.025 LSB, and the whole converter gives 55.02 dB at tt and 55.48 dB at slow_cold. Codes 481 and 542 (samples 8 and 24, the same point of each segment) still miss a fitted sine by 1.34 LSB with opposite signs, and the first sample after the supply ramp by 1.0 LSB. An ideal 10-bit quantizer gives 60.8 dB on the same samples. The cause of the misses at codes 481 and 542 is not found yet. The row ``sine_typical`` stays open.
 
-Time step too small at slow_cold (open)
-   With the wider drivers to VREF, the slow_cold sine run stopped in its second segment at 458 ns, and the slow_cold sign runs at code - 2 and code + 2 stopped at 286 ns and 1.06 us, all with a time step too small whose cause ngspice did not record. The first two points fall within the first decisions of a conversion. Before the drivers were widened, every slow_cold sine segment ran to its end. A 1e8 ohm shunt on every node carried the sign run past 286 ns in a 320 ns rerun, and gmin of 1e-10 did not. That shunt would draw about 30 uA and discharge a top plate by about 0.3 mV over a conversion, so it is no fix. The rows ``sine_every_corner`` and ``sign_decision`` stay open at slow_cold.
+First sample after the supply ramp (open)
+   At fast_hot the first sample of each sine segment, channel 1's first conversion 75 ns after the supply ramp, reads code 0, and the record gives 32.58 dB. The other 31 samples alone fit a sine to 0.72 LSB rms, about 53.3 dB. The same sample misses by 1.0 LSB at tt and slow_cold. The preamplifier tails reach 90 percent of their current 64 ns after the ramp at slow_cold, which points at the bias start-up, but the cause is not confirmed yet. The row ``sine_every_corner`` stays open.
+
+Time step too small in whole-circuit runs (open)
+   With the wider drivers to VREF, the first-cut slow_cold sine run stopped in its second segment at 458 ns and the slow_cold sign runs at 286 ns and 1.06 us, each with a time step too small and its cause unrecorded. With the preamplifier and the self-sequencing logic, runs stopped the same way at 5.8 ns (slow_cold, during the supply ramp), 473 ns (slow_cold) and 760 ns (tt). The deck of the 5.8 ns stop reproduces it in 30 s. In every stop the step had been cut to about 1e-21 s before the run gave up, so Newton failed to converge even where the circuit could hardly move. Fifty Newton iterations a point and a voltage tolerance of 10 uV did not carry the 5.8 ns point through. With a fixed largest step of 5 ps the deck passed 5.8 ns and stopped at 28.1 ns, and there ngspice named the unknown that failed, the branch current of VDDL, which supplies the controller's output buffers. An absolute current tolerance of 100 pA in place of 1 pA carried the 5.8 ns and 473 ns points through, and both slow_cold segments ran to their end. The whole-circuit decks now set it. It is a solver tolerance, 1e-7 of the supply current, and no node shunt or design change was made for it. It is not enough everywhere. The slow_cold and fast_hot sign runs at code - 2 still stop at 223 ns and 251 ns, while channel 1's latch regenerates with its preamplifier output at 0.34 V, and the cause is not found. The slow_cold stop reproduces in 6.4 processor minutes, and reruns of that deck to 320 ns ran through with a largest step of 0.1 ns, with reltol 1e-4, and without the XSPICE truncation setting. None of these was tried on whole runs yet. The row ``sign_decision`` stays open at slow_cold and fast_hot.
+
+Controller missing from a co-simulation
+   A sine run started in a work tree where the controller had not been compiled ran to its end without it. ngspice only warned that it could not open the compiled controller, so TRIM1 stayed at code 0, about 35 ps from channel 0, and every DOUT word read 0. An earlier rerun of the first-cut segment that had stopped at 458 ns ran to its end in the same way, so it showed nothing about that stop. The command benches now fail a run whose log holds either warning.

@@ -2,7 +2,7 @@
 
 WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
 
-This is the first cut. Every block is built on transistors at the schematic level, and the whole converter converts a sine with its controller in co-simulation. It does not yet reach the 57 dB of the typical-corner sine row. The core is not drawn yet, and the behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
+Every block is built on transistors at the schematic level, and the whole converter converts a sine with its controller in co-simulation. The comparator has a static preamplifier ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The whole converter gives 55.0 dB at tt, short of the 57 dB of the typical-corner row. The core is not drawn yet, and the behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
 
 ## Block diagram
 
@@ -12,37 +12,41 @@ VINP/VINN ──┬── channel 0: bootstrap x2 → cdac x2 → comparator →
                      ▲ TRKD0        ▲ DITHER       ▲ TRKD1                                  │
 CLKS ─ phase_gen ─ TRK0 → delay_line (code 16)     │                     PHASE ────────────┤
                  └ TRK1 → delay_line (TRIM1) ──────┘                                        ▼
-IBIAS ─ bias ─ starving current to both lines                  wilca_ctrl (SystemVerilog)
+IBIAS ─ bias ─ starving current to both lines, VBP to both     wilca_ctrl (SystemVerilog)
+              comparators' preamplifier tails
 CLKB ─ phase_gen ─ CLKBG ─ both sar_logic blocks   DOUT[11:0], INVERT, CAL_DONE, CAL_ERR,
 core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 ```
 
 ## Results
 
-The figures below come from the schematic netlists, with nominal devices unless the row says mismatch. The sine, sign, cdac, standby and wakeup figures come from the CI run of this configuration on a clean clone, and the others from `signoff sim` runs of each bench made while the design was built. The whole-circuit figures are from runs with gear at reltol 1e-3, the final settings. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Every figure below comes from the schematic netlists, with nominal devices unless the row says mismatch, in one `signoff run signoff/wilca.toml` of this configuration on the 8-core build machine. The CI run on a clean clone repeats the same simulations. The whole-circuit figures are from gear at reltol 1e-3 with a current tolerance of 100 pA. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 54.02 dB | | | not met |
-| sine_every_corner | at least 54 dB | 54.02 dB | run stopped, time step too small | 58.45 dB | not met |
-| active_power (VDD 161.6, VREF 11.0, IBIAS 5.4 uW) | at most 500 uW | 178.0 uW | | 230.2 uW | met at tt, controller not included, about 3 uW of it drawn by the 1 Gohm node shunts |
-| sign_decision, margin (D at code - 2 and + 2, LSB: tt 2.0 and -3.0, fast_hot 1.5 and -2.25) | at least 0.25 LSB | 2.0 LSB | run stopped, time step too small | 1.5 LSB | not met at slow_cold |
-| trim_range, five mismatch samples | at least 25 ps | | 34.9 ps | | met at slow_cold |
-| trim_step, five mismatch samples | at most 3 ps | | 4.33 ps | | not met |
-| trim_monotonic, five mismatch samples | at least 0.1 ps | | 1.75 ps | | met at slow_cold |
-| trim range, step and insertion, nominal | | 33.8, 2.46, 0.284 | 35.6, 2.66, 0.378 | 31.8, 2.17, 0.233 | ps, ps, ns |
+| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 55.02 dB | | | not met |
+| sine_every_corner | at least 54 dB | 55.02 dB | 55.48 dB | 32.58 dB | not met at fast_hot, first sample after power-up reads 0 |
+| active_power (VDD 144.3, VREF 12.7, IBIAS 5.4 uW) | at most 500 uW | 162.5 uW | 133.2 uW | 204.5 uW | met at tt, controller not included |
+| sign_decision, margin (D at code - 2 and + 2: 2.25 and -3.25 LSB at tt) | at least 0.25 LSB | 2.25 LSB | run stopped, time step too small | run stopped, time step too small | not met |
+| trim_range, five mismatch samples a corner | at least 25 ps | | | 30.8 ps, smallest | met |
+| trim_step, five mismatch samples a corner | at most 3 ps | | 3.36 ps, largest | | not met, three of fifteen over |
+| trim_monotonic, five mismatch samples a corner | at least 0.1 ps | | 1.45 ps, smallest | | met |
 | wakeup | at most 300 ns | 90.3 ns | 90.4 ns | 90.3 ns | met |
-| powerdown_current at 70 C (stretch) | at most 2 uA | 1.24 uA | 0.17 uA | 1.52 uA | met |
+| powerdown_current at 70 C (stretch) | at most 2 uA | 1.20 uA | 0.17 uA | 1.17 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
-| cdac_parasitic | at most 5 % | 2.95 | 2.69 | 3.26 | met |
-| cdac_msb_weight | within 0.5 LSB | -0.003 | 0.006 | 0.162 | met |
-| cdac_settling | at most 5 ns | 0.91 | 0.85 | 0.74 | met |
+| cdac_parasitic | at most 5 % | 2.38 | 2.17 | 2.63 | met |
+| cdac_msb_weight | within 0.5 LSB | 0.27 | 0.26 | 0.31 | met |
+| cdac_settling | at most 5 ns | 0.97 | 0.84 | 0.68 | met |
 | cdac dither, quarter and half LSB | 0.2 to 0.3, 0.4 to 0.6 | 0.247, 0.494 | | | met at every corner |
-| comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.15 to 19.5 mV | | | not met |
-| sar_logic_errors | 0 | 0 | | | met at tt |
+| comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.02 to 0.51 mV | | | not met, one of five over |
+| comparator_tail_change | at most 5 % | 1.96 | 4.64 | 1.18 | met |
+| comparator_resolve, 0.5 LSB input | at most 1.5 ns | 0.67 | 1.10 | 0.48 | met |
+| comparator_kick on a held 1.1 pF top plate | at most 0.25 LSB | 0.014 | 0.025 | 0.010 | met |
+| comparator_current, preamplifier of one channel | at most 20 uA | 4.3 | 4.0 | 4.6 | met |
+| sar_logic_errors | 0 | 0 | 0 | 0 | met |
 
-The behavioural model rows (residual skew, spur, SNDR), the model's agreement with the core, and the controller's bench, reset test and flow rows are not built yet.
+The sign bench finds code 16 as the correct code at every corner, with skews of -2.2, 0.0 and 2.1 ps at codes 15 to 17 at tt. The behavioural model rows (residual skew, spur, SNDR), the model's agreement with the core, and the controller's bench, reset test and flow rows are not built yet.
 
 ![Spectrum of the 32-sample record at tt](doc/sine_spectrum.png)
 
@@ -67,25 +71,16 @@ make test
 
 ## Simulation time
 
-The whole circuit holds about 2,400 PSP103 transistors, and each costs about 11.5 us per Newton iteration on the build machine. The clock edges set the density of time points, so a run costs about the same per simulated nanosecond in reset as in conversion.
+The whole circuit holds about 1,800 PSP103 transistors, and each costs about 11.5 us per Newton iteration on the build machine. The clock edges set the density of time points, so a run costs about the same per simulated nanosecond in reset as in conversion. The first cut held about 2,400, 1,600 of them in its two SAR logic blocks.
 
-| Run | Tolerances | Simulated | Processor time |
+| Run | Simulated | Processor time, first cut | Processor time, now |
 |---|---|---|---|
-| 200 ns pilot, first cut with a register-based SAR logic | gear, reltol 1e-4 | 200 ns | 28 min |
-| 200 ns pilot, latch-based SAR logic | gear, reltol 1e-4 | 200 ns | 20 min |
-| profile, latch-based SAR logic | gear, reltol 1e-3 | 300 ns | 11.2 min |
-| profile, latch-based SAR logic | trapezoidal, reltol 1e-3 | 300 ns | 8.4 min |
-| sine segment, eight samples, at tt | trapezoidal, reltol 1e-3 | 670 ns | 22.4 to 23.1 min |
-| sine segment, eight samples, at tt | gear, reltol 1e-3 | 620 ns | 26.2 to 26.9 min |
-| sine segment, eight samples, at fast_hot | gear, reltol 1e-3 | 620 ns | 26.5 to 27.0 min |
-| sine segment, eight samples, at slow_cold | gear, reltol 1e-3 | 620 ns | 30.6 to 31.3 min |
-| sine segment, eight samples from edge 1, at tt | gear, reltol 1e-3 | 570 ns | 23.6 to 24.4 min |
-| sine segment, sixteen samples from edge 1, at tt and fast_hot (CI) | gear, reltol 1e-3 | 970 ns | 42.1 to 44.9 min |
-| sign run, one trim code, at tt | gear, reltol 1e-3 | 1.15 us | 49.5 and 50.1 min |
+| sine segment, sixteen samples, every corner | 970 ns | 42 to 45 min | 22.8 to 23.2 min |
+| sign run, one trim code, runs that finished | 1.15 us | 48.6 to 50.6 min | 26.0 to 26.7 min |
+| correct code for the sign bench | 32 frames, then 3 frames | 11 to 12 min | 0.8 to 0.9 min |
+| comparator bench, one corner or sample | | short | 3.5 to 5.5 min |
 
-The whole-circuit decks run gear at reltol 1e-3. The sine and sign decks add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. Trapezoidal integration was faster, but it stopped with a time step too small in CI. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. Two segments simulate 15 percent less time than four, because each run spends about 190 ns on its start and on reading its last codes. The sign bench runs its two trim codes side by side. Every command bench prints each run's processor time. The processor times above were taken with up to eleven runs sharing eight cores. A sign run takes about 50 minutes and a sine segment of sixteen samples 42 to 45, against the 30 minutes planned for a whole-circuit run.
-
-The CI run of this configuration on a clean clone, with all 8 cores of the build machine free, reached its whole-circuit benches 24 minutes in, after the fifteen delay runs, which took about 12 minutes each with eight of them sharing the cores. Its sine segments of sixteen samples took 42 to 45 processor minutes, its sign sweeps 11 to 12 and its sign runs 48.6 to 50.6. It took 110 minutes of wall time and 792 processor minutes, and it ended with SIGNOFF FAIL, because the slow_cold sine and sign runs stopped with a time step too small (see doc/failures.rst). CI therefore is not green. Its 110 minutes are close to the 120-minute limit and far over the 30 minutes aimed at, and its 792 processor minutes are four times the 200 aimed at. A leaner SAR logic or a shorter whole-circuit schedule is needed.
+The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The processor times above were taken in one `signoff run` with up to fourteen runs sharing eight cores, which took 61 minutes of wall time.
 
 ## Repository
 
