@@ -14,6 +14,12 @@
 * again and runs stopped with a time step too small, at a fixed step naming the branch of VDDL.
 .option xtrtol=7 reltol=1e-3 method=gear abstol=1e-10
 
+* Largest step
+* The decks that include this fixture limit the step to 0.1 ns. With longer steps, gear damps the
+* regeneration of a comparator latch whose input lies within about 0.1 mV of its threshold, and at
+* fast_hot one latch stayed balanced for four comparator clocks, so the conversion missed its code
+* load. Runs that stopped with a time step too small as a latch regenerated also ran through with it.
+
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with
 * uic and the supplies ramp up over the first 10 ns, before reset is released. A 5 ns ramp stopped

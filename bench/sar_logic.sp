@@ -17,7 +17,12 @@ RTOPN topsource topn 25
 
 * Clocks with 100 ps edges through 50 ohm
 * Channel 0 samples at 25 ns + 100 ns n. TRKD falls 0.3 ns after its CLKS edge and rises 75 ns later.
-VTRKD trkdsource 0 pulse({vdd} 0 25.25n 100p 100p 74.9n 100n)
+VTRKD trkdsource trkdstart pulse({vdd} 0 25.25n 100p 100p 74.9n 100n)
+
+* First track edge
+* Hold TRKD low until reset is released at 10 ns, so the first frame starts with a track edge as it
+* does after power-up, and its dither capture is checked like the others.
+VTRKDSTART trkdstart 0 pwl(0 {-vdd} 12n {-vdd} 12.1n 0)
 RTRKD trkdsource trkd 50
 VCLKB clkbsource 0 pulse(0 {vdd} 3.075n 100p 100p 3.025n 6.25n)
 RCLKB clkbsource clkb 50
@@ -228,32 +233,30 @@ while n lt 3
     let b = b + 1
   end
 
-  * Check the dither captured at the last track start
-  if n gt 0
-    let expect = n % 4
-    let tdd = t0 + 20e-9
-    let v1 = -1
-    let v0 = -1
-    meas tran v1 find v(dd1) at=$&tdd >/dev/null
-    meas tran v0 find v(dd0) at=$&tdd >/dev/null
-    if (v1 gt half) ne floor(expect / 2) or (v0 gt half) ne (expect % 2) or v1 lt -0.1 or v0 lt -0.1
-      echo "frame $&n dither wrong"
-      let errors = errors + 1
-    end
-    let tfall = -1
-    meas tran tfall when v(trkd)=$&half fall=1 td=$&t0 >/dev/null
-    if expect gt 1
-      let tdd = -1
-      meas tran tdd when v(dd1)=$&half rise=1 td=$&t0 >/dev/null
-      let late_dither = max(late_dither, tdd - tfall)
-      let early_dither = min(early_dither, tdd - tfall)
-    end
-    if expect % 2
-      let tdd = -1
-      meas tran tdd when v(dd0)=$&half rise=1 td=$&t0 >/dev/null
-      let late_dither = max(late_dither, tdd - tfall)
-      let early_dither = min(early_dither, tdd - tfall)
-    end
+  * Check the dither captured at the last track start, in the first frame after power-up too
+  let expect = n % 4
+  let tdd = t0 + 20e-9
+  let v1 = -1
+  let v0 = -1
+  meas tran v1 find v(dd1) at=$&tdd >/dev/null
+  meas tran v0 find v(dd0) at=$&tdd >/dev/null
+  if (v1 gt half) ne floor(expect / 2) or (v0 gt half) ne (expect % 2) or v1 lt -0.1 or v0 lt -0.1
+    echo "frame $&n dither wrong"
+    let errors = errors + 1
+  end
+  let tfall = -1
+  meas tran tfall when v(trkd)=$&half fall=1 td=$&t0 >/dev/null
+  if expect gt 1
+    let tdd = -1
+    meas tran tdd when v(dd1)=$&half rise=1 td=$&t0 >/dev/null
+    let late_dither = max(late_dither, tdd - tfall)
+    let early_dither = min(early_dither, tdd - tfall)
+  end
+  if expect % 2
+    let tdd = -1
+    meas tran tdd when v(dd0)=$&half rise=1 td=$&t0 >/dev/null
+    let late_dither = max(late_dither, tdd - tfall)
+    let early_dither = min(early_dither, tdd - tfall)
   end
 
   * Check the controller read this code two edges later

@@ -8,8 +8,8 @@ XPtail common VBP VDD VDD sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26
 * Preamplifier pair
 * The n-well is tied to the common source, so the pair's threshold and gate charge do not move with
 * the input common mode, which walks from 0.50 V to 0.015 V within a conversion.
-XPinp preamp_n INP common common sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 1.2 um2 of gate, because the gate charge that the input steers bent the MSB step by 2.2 LSB with a 32u/0.3u pair; 0.2 um long, since the drain-induced barrier lowering of a 0.13 um pair moved the offset by 2 mV as the source rose 0.5 V
-XPinn preamp_p INN common common sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XPinp preamp_n INP common common sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.4 um2 of gate, because the gate charge that the input steers bends the transfer near mid-scale, and a 6u pair left codes 481 and 542 1.3 LSB off a fitted sine; 0.2 um long, since the drain-induced barrier lowering of a 0.13 um pair moved the offset by 2 mV as the source rose 0.5 V
+XPinn preamp_p INN common common sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Preamplifier loads
 XRloadp preamp_p VSS VSS rppd w=0.5u l=105u $ about 50 kohm at fast_hot, where the pair's source sits lowest at 0 V common mode, so the pair stays saturated there

@@ -122,9 +122,10 @@ XC1 CODE1 CODE1 DP0 load VDD VSS sg13g2_mux2_1
 XC0 CODE0 CODE0 bit0 load VDD VSS sg13g2_mux2_1
 
 * Dither capture
-* Capture while tracking and the last decision is still set, which lasts until the reset reaches bit 0,
-* midway between controller updates.
-XCAPTURE capture track_b latch_decided VDD VSS sg13g2_nor2_1
+* Capture in the first 0.4 ns of tracking, midway between controller updates. A window that waited
+* for the last decision missed the first conversion after power-up, which then took the dither
+* that its hold latches had come up with.
+XCAPTURE capture track_b tracking_late VDD VSS sg13g2_nor2_1
 XDH1 dither_held1 dither_held1 DITHER1 capture VDD VSS sg13g2_mux2_1
 XDH0 dither_held0 dither_held0 DITHER0 capture VDD VSS sg13g2_mux2_1
 

@@ -46,7 +46,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - A 3.4 us whole-circuit record at reltol 1e-4 takes 20 to 60 minutes on one core.
      - Major
      - A 200 ns pilot at the final tolerance sets the record length, each whole-circuit run stays under 30 minutes, and CI reports its wall time. The sine record runs as two segments of sixteen samples and the sign bench as two runs, each from reset.
-     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. With the self-sequencing SAR logic a sine segment takes 22.8 to 23.2 processor minutes and a sign run 26.0 to 26.7, within the 30 minutes planned. CI prints its wall and processor time.
+     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. With the self-sequencing SAR logic and a largest step of 0.1 ns, a sine segment takes 22.1 to 25.0 processor minutes and a sign run 26.2 to 28.4, within the 30 minutes planned. CI prints its wall and processor time.
    * - DR8
      - The bootstrap rule "every terminal pair within VDD" cannot hold, because the switch's gate reaches VDD + VIN while its bulk is at VSS.
      - Minor
@@ -71,12 +71,12 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - The comparator's offset followed the input common mode, which monotonic switching walks from 0.50 V to near 0 V in every conversion. Five samples at tt gave shifts of 0.15 to 19.5 mV, so the MSB threshold sat up to 5 LSB from those of the last bits.
      - Critical
      - A static preamplifier ahead of the StrongARM latch, a PMOS pair with its n-well on its common source and a tail mirrored from IBIAS.
-     - The comparator_offset_shift row with five mismatch samples at tt, which stands in ``signoff/pending`` with one sample at 0.51 mV. The comparator bench prints the offset at each bit's own common mode for the model, which is not built yet.
+     - The comparator_offset_shift row with five mismatch samples at tt, which stands in ``signoff/pending`` with one sample at 0.60 mV. The comparator bench prints the offset at each bit's own common mode for the model, which is not built yet.
    * - R2
      - The latch's tail edge kicked both floating top plates by about 60 mV at every decision and left 0.5 to 5 mV at the last decisions, for code errors of up to 1.5 LSB and 54.02 dB at tt.
      - Critical
      - The preamplifier keeps the latch off the top plates.
-     - The comparator_kick row (at most 0.25 LSB on a held 1.1 pF top plate), met at every corner, and the sine_typical row, which stands in ``signoff/pending`` at 55.02 dB.
+     - The comparator_kick row (at most 0.25 LSB on a held 1.1 pF top plate), met at every corner, and the sine_typical row, met at 58.87 dB with a 2u/0.2u preamplifier pair whose steered gate charge no longer bends the transfer near mid-scale.
    * - R3
      - Preamplifier outputs saturated by the input at the hold edge carry it into the held charge through the pair's gate-drain overlap, about 3 mV with the input's sign.
      - Critical
@@ -86,7 +86,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - A preamplifier tail left out of saturation at 0.50 V common mode at slow_cold loses about 21 percent of its current at the MSB decision.
      - Major
      - A 3 um tail at 4 uA, with the pair's body effect removed by its n-well tie.
-     - The comparator_tail_change row (at most 5 percent) at every corner.
+     - The comparator_tail_change row (at most 5 percent) at every corner. It stands in ``signoff/pending`` at 9.66 percent at slow_cold, because the 2u/0.2u pair that the sine rows need sits about 35 mV higher on its tail.
    * - R5
      - The common mode ends near 0.015 V, not 0.05 V, and loads sized for 0.05 V leave the pair short of saturation at fast_hot.
      - Minor
@@ -100,8 +100,8 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
    * - R7
      - The slow_cold whole-circuit runs stopped with a time step too small, so sine_every_corner and sign_decision had no slow_cold figure.
      - Major
-     - The whole-circuit decks give currents an absolute tolerance of 100 pA. The slow_cold sine segments now run to their end, but the slow_cold and fast_hot sign runs at code - 2 still stop, so the fix is not complete.
-     - The sine_every_corner and sign_decision rows at slow_cold. sign_decision stands in ``signoff/pending`` until its slow_cold and fast_hot runs finish.
+     - The whole-circuit decks give currents an absolute tolerance of 100 pA and limit the step to 0.1 ns. Longer steps let gear damp the regeneration of a latch whose input lies within about 0.1 mV of its threshold, which stopped runs and at fast_hot held a conversion past its code load.
+     - The sine_every_corner and sign_decision rows, whose runs now end at every corner. sign_decision is met at every corner (1.75 to 2.25 LSB).
    * - R8
      - Five mismatch samples at slow_cold gave a largest trim step of 4.33 ps against 3 ps.
      - Major

@@ -31,13 +31,13 @@ Nonlinear input capacitance
    With its tail floating in reset, the comparator's input pair loaded the top plate with a capacitance that moved with the input, and the MSB weight was 1.9 LSB wrong at fast_hot. A small NMOS now holds the tail at VSS in reset, and the error is 0.15 LSB.
 
 Offset that moves with common mode (open)
-   The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, brings the shift to 0.02 to 0.51 mV over the same five samples. With a 64u/4u tail the five samples gave 0.03 to 0.36 mV, but that tail held VBP for 300 ns after power-up (below). With the 19.2u/3u tail, sample 5 stays over the limit, and the row ``comparator_offset_shift`` stays open.
+   The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, brings the shift to 0.02 to 0.51 mV over the same five samples. With a 64u/4u tail the five samples gave 0.03 to 0.36 mV, but that tail held VBP for 300 ns after power-up (below). With the 19.2u/3u tail, sample 5 stays over the limit. The 2u/0.2u pair that the typical-corner SINAD needs (below) gives 0.07 to 0.60 mV over the same five samples, again with sample 5 over, and the row ``comparator_offset_shift`` stays open.
 
 Preamplifier tail out of saturation at slow_cold
    The common source of the preamplifier pair sits about 0.45 V above the input, so at 0.50 V common mode and 1.08 V a tail leaves only 0.14 to 0.17 V of headroom. Tails of reasonable size sized for a saturation voltage near 0.12 V still lost 5 to 8 percent of their current there through length modulation. The pair's n-well is tied to its common source, which takes the body effect out of its source-gate voltage, and the tail is a 19.2u/3u device at 4 uA, 0.4 of a 48u/3u diode that carries 10 uA, which leaves a change of 4.6 percent at slow_cold. A 64u/4u tail at 4 uA gave 4.1 percent but put about 4 pF on VBP. That slewed down from VDD on 4 uA for about 300 ns after the supply ramp and after power-down, and every sample of a sine segment came out compressed by about 3 percent. VBP now settles to 90 percent within 64 ns at slow_cold.
 
 Preamplifier gate charge bending the MSB step
-   A 32u/0.3u pair, wide for a low source-gate voltage, steers a gate charge that follows the input at the hold edge and returns to the top plates as the conversion balances the pair. The cdac bench, which loads one DAC side with the comparator, measured an MSB weight error of 1.65 to 2.44 LSB against 0.5 LSB, and the whole converter at tt missed codes 446 to 577 by up to 1.5 LSB, for 53.97 dB. The pair is now 6u/0.2u, which leaves an MSB weight error of 0.30 to 0.42 LSB.
+   A 32u/0.3u pair, wide for a low source-gate voltage, steers a gate charge that follows the input at the hold edge and returns to the top plates as the conversion balances the pair. The cdac bench, which loads one DAC side with the comparator, measured an MSB weight error of 1.65 to 2.44 LSB against 0.5 LSB, and the whole converter at tt missed codes 446 to 577 by up to 1.5 LSB, for 53.97 dB. A 6u/0.2u pair left an MSB weight error of 0.30 to 0.42 LSB, and the whole converter at tt still missed codes 481 and 542 by 1.34 LSB with opposite signs, for 55.02 dB. A record at 625 kHz, one cycle in 32 samples, missed codes near mid-scale in the same way and gave 56.75 dB, so the error is static and not in the sampling. The pair is now 2u/0.2u, a third of the gate, which brings the MSB weight error to -0.04 to 0.16 LSB and the whole converter to 58.87 dB at tt (below). Its larger source-gate voltage costs tail headroom at slow_cold (below).
 
 Offset shift of a short preamplifier pair
    An 8u/0.13u pair gave MSB weight errors of 0.36 to 0.44 LSB, but five mismatch samples at tt gave offset shifts of 0.05 to 2.0 mV. The pair's source rises by 0.5 V over a conversion while its drains stay near 0.14 V, so a mismatch in drain-induced barrier lowering moves the offset. The 0.2 um pair keeps the shift under 0.4 mV.
@@ -50,6 +50,9 @@ Preamplifier starved after the supply ramp
 
 Overload in the comparator bench
    Raising one plate and lowering the other drove the pair's common source up by 0.43 V on its tail current, and two of six samples decided wrongly. Monotonic switching only ever lowers the higher side, so the comparator bench now raises one plate and lowers it again. An overload applied through the bench DAC's integrator also left 0.2 percent of it behind, which read as a recovery error of 0.5 LSB, so the overload is now a pulse.
+
+Tail headroom of the small pair at slow_cold (open)
+   The 2u/0.2u pair needs about 35 mV more source-gate voltage than the 6u pair, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. The row ``comparator_tail_change`` stays open at slow_cold.
 
 Core
 ----
@@ -123,14 +126,17 @@ Time reversal in the co-simulation
 Comparator kickback turned into code errors
    The comparator's tail edge kicks both DAC top plates up by about 60 mV for some 100 ps, which is faster than the drivers of the large bits respond. The drivers to VREF had twice the width of those to VSS but about half their conductance, so a side whose bottom plates sat at VREF moved further than a side whose plates sat at VSS. The common-mode kick became a differential error of about 20 mV against the side with fewer bits switched, and every decision within that margin went the wrong way. A conversion at tt ended 17 mV, or 9 LSB, from its input, with the sign of the error following the input's sign. The drivers to VREF are now 1.8 times the NMOS width, which matches their conductance within 10 percent at every corner, and the final residue of a conversion stays within 1.1 LSB at tt and slow_cold and within 2 LSB at fast_hot (200 ns runs of the whole circuit at reltol 1e-3). SINAD at tt rose from 51.96 dB to 54.02 dB.
 
-SINAD short of the typical-corner row (open)
-   Before the kickback was found, the whole converter at tt gave 54.25 dB with trapezoidal integration and 51.96 dB with gear at reltol 1e-3. After the driver balance it gave 54.02 dB, with misses of up to 1.5 LSB, and further attempts on the first comparator did not remove them. MIM caps of 30 and 60 fF on the drains of the input pair, a tail switch of a quarter the width, caps of 10 and 20 fF from each input to the comparator's reset node, and an input pair of half the width each left the final residues of the last decisions as they were. With the preamplifier the kick left on a top plate is 0.01 to 0.025 LSB, and the whole converter gives 55.02 dB at tt and 55.48 dB at slow_cold. Codes 481 and 542 (samples 8 and 24, the same point of each segment) still miss a fitted sine by 1.34 LSB with opposite signs, and the first sample after the supply ramp by 1.0 LSB. An ideal 10-bit quantizer gives 60.8 dB on the same samples. The cause of the misses at codes 481 and 542 is not found yet. The row ``sine_typical`` stays open.
+SINAD short of the typical-corner row
+   Before the kickback was found, the whole converter at tt gave 54.25 dB with trapezoidal integration and 51.96 dB with gear at reltol 1e-3. After the driver balance it gave 54.02 dB, with misses of up to 1.5 LSB, and further attempts on the first comparator did not remove them. MIM caps of 30 and 60 fF on the drains of the input pair, a tail switch of a quarter the width, caps of 10 and 20 fF from each input to the comparator's reset node, and an input pair of half the width each left the final residues of the last decisions as they were. With the preamplifier the kick left on a top plate is 0.01 to 0.025 LSB, and the whole converter gave 55.02 dB at tt, with codes 481 and 542 1.34 LSB off a fitted sine and the first sample 1.0 LSB off. An ideal 10-bit quantizer gives 60.8 dB on the same samples. The spectrum held its error in the odd harmonics, which with this record means an error that changes sign with the input. The preamplifier pair's gate charge caused the misses near mid-scale, and a 2u/0.2u pair gave 57.68 dB. The dither hold latches caused the first sample's miss (below). With both fixes the whole converter gives 58.87 dB at tt and 55.22 dB at slow_cold.
 
-First sample after the supply ramp (open)
-   At fast_hot the first sample of each sine segment, channel 1's first conversion 75 ns after the supply ramp, reads code 0, and the record gives 32.58 dB. The other 31 samples alone fit a sine to 0.72 LSB rms, about 53.3 dB. The same sample misses by 1.0 LSB at tt and slow_cold. The preamplifier tails reach 90 percent of their current 64 ns after the ramp at slow_cold, which points at the bias start-up, but the cause is not confirmed yet. The row ``sine_every_corner`` stays open.
+First sample after the supply ramp
+   The first sample of each sine segment, channel 1's first conversion 75 ns after the supply ramp, missed by 1.0 LSB at tt and slow_cold and read code 0 at fast_hot, for 32.58 dB there. The two causes were different. The SAR logic captured DITHER only while the last decision of the previous conversion was still set, so the first conversion after power-up kept the dither its hold latches had come up with, which was three quarters of an LSB. The capture window is now the first 0.4 ns of tracking, and the SAR logic bench now checks the dither of its first frame, which starts with a track edge as after power-up. At fast_hot the comparator latch of that conversion stayed balanced for four comparator clocks with 0.1 mV at its input, so the conversion ended after its code load and the code latches kept their power-up zeros. A step limit fixed it (below). The fast_hot sine now gives 53.76 dB with every sample converted.
 
-Time step too small in whole-circuit runs (open)
-   With the wider drivers to VREF, the first-cut slow_cold sine run stopped in its second segment at 458 ns and the slow_cold sign runs at 286 ns and 1.06 us, each with a time step too small and its cause unrecorded. With the preamplifier and the self-sequencing logic, runs stopped the same way at 5.8 ns (slow_cold, during the supply ramp), 473 ns (slow_cold) and 760 ns (tt). The deck of the 5.8 ns stop reproduces it in 30 s. In every stop the step had been cut to about 1e-21 s before the run gave up, so Newton failed to converge even where the circuit could hardly move. Fifty Newton iterations a point and a voltage tolerance of 10 uV did not carry the 5.8 ns point through. With a fixed largest step of 5 ps the deck passed 5.8 ns and stopped at 28.1 ns, and there ngspice named the unknown that failed, the branch current of VDDL, which supplies the controller's output buffers. An absolute current tolerance of 100 pA in place of 1 pA carried the 5.8 ns and 473 ns points through, and both slow_cold segments ran to their end. The whole-circuit decks now set it. It is a solver tolerance, 1e-7 of the supply current, and no node shunt or design change was made for it. It is not enough everywhere. The slow_cold and fast_hot sign runs at code - 2 still stop at 223 ns and 251 ns, while channel 1's latch regenerates with its preamplifier output at 0.34 V, and the cause is not found. The slow_cold stop reproduces in 6.4 processor minutes, and reruns of that deck to 320 ns ran through with a largest step of 0.1 ns, with reltol 1e-4, and without the XSPICE truncation setting. None of these was tried on whole runs yet. The row ``sign_decision`` stays open at slow_cold and fast_hot.
+Time step too small in whole-circuit runs
+   With the wider drivers to VREF, the first-cut slow_cold sine run stopped in its second segment at 458 ns and the slow_cold sign runs at 286 ns and 1.06 us, each with a time step too small and its cause unrecorded. With the preamplifier and the self-sequencing logic, runs stopped the same way at 5.8 ns (slow_cold, during the supply ramp), 473 ns (slow_cold) and 760 ns (tt). The deck of the 5.8 ns stop reproduces it in 30 s. In every stop the step had been cut to about 1e-21 s before the run gave up, so Newton failed to converge even where the circuit could hardly move. Fifty Newton iterations a point and a voltage tolerance of 10 uV did not carry the 5.8 ns point through. With a fixed largest step of 5 ps the deck passed 5.8 ns and stopped at 28.1 ns, and there ngspice named the unknown that failed, the branch current of VDDL, which supplies the controller's output buffers. An absolute current tolerance of 100 pA in place of 1 pA carried the 5.8 ns and 473 ns points through, and both slow_cold segments ran to their end. The whole-circuit decks now set it. It is a solver tolerance, 1e-7 of the supply current, and no node shunt or design change was made for it. It was not enough everywhere. The slow_cold and fast_hot sign runs at code - 2 still stopped at 223 ns and 251 ns, while channel 1's latch regenerated with its preamplifier output at 0.34 V. The stop at fast_hot in the first sample (above) shows the mechanism. When a latch's input lies within about 0.1 mV of its threshold, gear takes long steps over the balanced latch and damps its regeneration, which an integrator does once a step is longer than a few of the latch's time constants. The latch then stays balanced until it tips, and Newton fails as it tips. The whole-circuit decks now limit the step to 0.1 ns. Both stopped sign decks then ran to their end, in 23.3 and 26.7 minutes of wall time, and every sine and sign run of the full check ran to its end at every corner, with sine segments of 22.1 to 25.0 processor minutes and sign runs of 26.2 to 28.4.
 
 Controller missing from a co-simulation
    A sine run started in a work tree where the controller had not been compiled ran to its end without it. ngspice only warned that it could not open the compiled controller, so TRIM1 stayed at code 0, about 35 ps from channel 0, and every DOUT word read 0. An earlier rerun of the first-cut segment that had stopped at 458 ns ran to its end in the same way, so it showed nothing about that stop. The command benches now fail a run whose log holds either warning.
+
+Misses at fast_hot (open)
+   With every other fix in, the fast_hot sine gives 53.76 dB against the 54 dB of ``sine_every_corner``. The record misses a fitted sine by up to 1.6 LSB, at codes 664 and 359, and by about 1.0 LSB at codes 820 and 203 and at 49 and 974, each pair mirror images about mid-scale with opposite signs. The off sampling switch leaks up to 16 nA into a top plate near 0 V at 70 C, which over the last 30 ns of a conversion makes about 0.2 LSB, not the whole miss. The cause is not found yet, and the row stays open at fast_hot.

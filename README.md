@@ -2,7 +2,7 @@
 
 WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
 
-Every block is built on transistors at the schematic level, and the whole converter converts a sine with its controller in co-simulation. The comparator has a static preamplifier ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The whole converter gives 55.0 dB at tt, short of the 57 dB of the typical-corner row. The core is not drawn yet, and the behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
+Every block is built on transistors at the schematic level, and the whole converter converts a sine with its controller in co-simulation. The comparator has a static preamplifier ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The whole converter gives 58.9 dB at tt against the 57 dB of the typical-corner row, and 53.8 dB at fast_hot, just short of the 54 dB every corner needs. The core is not drawn yet, and the behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
 
 ## Block diagram
 
@@ -20,14 +20,14 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Every figure below comes from the schematic netlists, with nominal devices unless the row says mismatch, in one `signoff run signoff/wilca.toml` of this configuration on the 8-core build machine. The CI run on a clean clone repeats the same simulations. The whole-circuit figures are from gear at reltol 1e-3 with a current tolerance of 100 pA. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Every figure below comes from the schematic netlists, with nominal devices unless the row says mismatch, in one `signoff run signoff/wilca.toml` of this configuration on the 8-core build machine. The CI run on a clean clone repeats the same simulations. The whole-circuit figures are from gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 0.1 ns. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 55.02 dB | | | not met |
-| sine_every_corner | at least 54 dB | 55.02 dB | 55.48 dB | 32.58 dB | not met at fast_hot, first sample after power-up reads 0 |
-| active_power (VDD 144.3, VREF 12.7, IBIAS 5.4 uW) | at most 500 uW | 162.5 uW | 133.2 uW | 204.5 uW | met at tt, controller not included |
-| sign_decision, margin (D at code - 2 and + 2: 2.25 and -3.25 LSB at tt) | at least 0.25 LSB | 2.25 LSB | run stopped, time step too small | run stopped, time step too small | not met |
+| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 58.87 dB | | | met |
+| sine_every_corner | at least 54 dB | 58.87 dB | 55.22 dB | 53.76 dB | not met at fast_hot |
+| active_power (VDD 144.1, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 163.2 uW | 133.1 uW | 205.1 uW | met at tt, controller not included |
+| sign_decision, margin (D at code - 2 and + 2: 2.25 and -2.50 LSB at tt) | at least 0.25 LSB | 2.25 LSB | 1.75 LSB | 2.00 LSB | met |
 | trim_range, five mismatch samples a corner | at least 25 ps | | | 30.8 ps, smallest | met |
 | trim_step, five mismatch samples a corner | at most 3 ps | | 3.36 ps, largest | | not met, three of fifteen over |
 | trim_monotonic, five mismatch samples a corner | at least 0.1 ps | | 1.45 ps, smallest | | met |
@@ -35,14 +35,14 @@ Every figure below comes from the schematic netlists, with nominal devices unles
 | powerdown_current at 70 C (stretch) | at most 2 uA | 1.20 uA | 0.17 uA | 1.17 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
-| cdac_parasitic | at most 5 % | 2.38 | 2.17 | 2.63 | met |
-| cdac_msb_weight | within 0.5 LSB | 0.27 | 0.26 | 0.31 | met |
-| cdac_settling | at most 5 ns | 0.97 | 0.84 | 0.68 | met |
+| cdac_parasitic | at most 5 % | 2.07 | 1.90 | 2.28 | met |
+| cdac_msb_weight | within 0.5 LSB | 0.04 | -0.04 | 0.16 | met |
+| cdac_settling | at most 5 ns | 0.92 | 0.84 | 0.72 | met |
 | cdac dither, quarter and half LSB | 0.2 to 0.3, 0.4 to 0.6 | 0.247, 0.494 | | | met at every corner |
-| comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.02 to 0.51 mV | | | not met, one of five over |
-| comparator_tail_change | at most 5 % | 1.96 | 4.64 | 1.18 | met |
-| comparator_resolve, 0.5 LSB input | at most 1.5 ns | 0.67 | 1.10 | 0.48 | met |
-| comparator_kick on a held 1.1 pF top plate | at most 0.25 LSB | 0.014 | 0.025 | 0.010 | met |
+| comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.07 to 0.60 mV | | | not met, one of five over |
+| comparator_tail_change | at most 5 % | 2.22 | 9.66 | 1.29 | not met at slow_cold |
+| comparator_resolve, 0.5 LSB input | at most 1.5 ns | 0.68 | 1.12 | 0.49 | met |
+| comparator_kick on a held 1.1 pF top plate | at most 0.25 LSB | 0.003 | 0.006 | 0.007 | met |
 | comparator_current, preamplifier of one channel | at most 20 uA | 4.3 | 4.0 | 4.6 | met |
 | sar_logic_errors | 0 | 0 | 0 | 0 | met |
 
@@ -75,12 +75,12 @@ The whole circuit holds about 1,800 PSP103 transistors, and each costs about 11.
 
 | Run | Simulated | Processor time, first cut | Processor time, now |
 |---|---|---|---|
-| sine segment, sixteen samples, every corner | 970 ns | 42 to 45 min | 22.8 to 23.2 min |
-| sign run, one trim code, runs that finished | 1.15 us | 48.6 to 50.6 min | 26.0 to 26.7 min |
+| sine segment, sixteen samples, every corner | 970 ns | 42 to 45 min | 22.1 to 25.0 min |
+| sign run, one trim code, every corner | 1.15 us | 48.6 to 50.6 min | 26.2 to 28.4 min |
 | correct code for the sign bench | 32 frames, then 3 frames | 11 to 12 min | 0.8 to 0.9 min |
 | comparator bench, one corner or sample | | short | 3.5 to 5.5 min |
 
-The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The processor times above were taken in one `signoff run` with up to fourteen runs sharing eight cores, which took 61 minutes of wall time.
+The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 0.1 ns, which keeps gear from damping the regeneration of a nearly balanced comparator latch, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The processor times above were taken in one `signoff run` with up to fourteen runs sharing eight cores, which took 62 minutes of wall time and 475 processor minutes. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. CI runs the same `signoff run` on every core of its machine, eight on the build machine, and prints its own wall and processor time at the end.
 
 ## Repository
 
