@@ -139,4 +139,4 @@ Controller missing from a co-simulation
    A sine run started in a work tree where the controller had not been compiled ran to its end without it. ngspice only warned that it could not open the compiled controller, so TRIM1 stayed at code 0, about 35 ps from channel 0, and every DOUT word read 0. An earlier rerun of the first-cut segment that had stopped at 458 ns ran to its end in the same way, so it showed nothing about that stop. The command benches now fail a run whose log holds either warning.
 
 Misses at fast_hot (open)
-   With every other fix in, the fast_hot sine gives 53.76 dB against the 54 dB of ``sine_every_corner``. The record misses a fitted sine by up to 1.6 LSB, at codes 664 and 359, and by about 1.0 LSB at codes 820 and 203 and at 49 and 974, each pair mirror images about mid-scale with opposite signs. The off sampling switch leaks up to 16 nA into a top plate near 0 V at 70 C, which over the last 30 ns of a conversion makes about 0.2 LSB, not the whole miss. The cause is not found yet, and the row stays open at fast_hot.
+   With every other fix in, the fast_hot sine gives 53.76 dB against the 54 dB of ``sine_every_corner``. The record misses a fitted sine by up to 1.6 LSB, at codes 664 and 359, and by about 1.0 LSB at codes 820 and 203 and at 49 and 974, each pair mirror images about mid-scale with opposite signs. The off sampling switch leaks up to 16 nA into a top plate near 0 V at 70 C, which over the last 30 ns of a conversion makes about 0.2 LSB, not the whole miss. A rerun of the first segment to 650 ns showed where the misses come from. Channel 1's conversion of code 664 took its seventh decision the wrong way, with -1.07 mV between the top plates and -1.8 mV between the preamplifier outputs, right after a decision the other way, and ended 2.9 mV from balance. The conversion of code 172 went wrong the same way at +0.29 mV. The latch therefore decides as if it had an offset of more than 1 mV at its input there, which the comparator's own bench at fast_hot does not show, and why is not found yet. The row stays open at fast_hot.
