@@ -15,10 +15,12 @@
 .option xtrtol=7 reltol=1e-3 method=gear abstol=1e-10
 
 * Largest step
-* The decks that include this fixture limit the step to 0.1 ns. With longer steps, gear damps the
-* regeneration of a comparator latch whose input lies within about 0.1 mV of its threshold, and at
-* fast_hot one latch stayed balanced for four comparator clocks, so the conversion missed its code
-* load. Runs that stopped with a time step too small as a latch regenerated also ran through with it.
+* The sine and sign decks pass max_step to .tran. With longer steps, gear damps the regeneration of
+* a comparator latch whose input lies within about 0.1 mV of its threshold, and at fast_hot one latch
+* stayed balanced for four comparator clocks, so the conversion missed its code load. Runs that
+* stopped with a time step too small as a latch regenerated also ran through with it. The standby
+* deck holds the comparators off and leaves its step free.
+.param max_step=0.1n
 
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with

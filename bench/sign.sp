@@ -26,7 +26,7 @@ VTRIM0 test_trim0 0 {vdd*trim0}
 .save v(vdd) v(invert) v(dir) v(trim1_4) v(trim1_3) v(trim1_2) v(trim1_1) v(trim1_0)
 .save v(code0_9) v(code0_8) v(code0_7) v(code0_6) v(code0_5) v(code0_4) v(code0_3) v(code0_2) v(code0_1) v(code0_0)
 .save v(code1_9) v(code1_8) v(code1_7) v(code1_6) v(code1_5) v(code1_4) v(code1_3) v(code1_2) v(code1_1) v(code1_0)
-.tran 1n 1.15u 0 0.1n uic
+.tran 1n 1.15u 0 {max_step} uic
 
 .control
 run

@@ -26,7 +26,7 @@ VTRIM0 test_trim0 0 0
 .save v(code0_9) v(code0_8) v(code0_7) v(code0_6) v(code0_5) v(code0_4) v(code0_3) v(code0_2) v(code0_1) v(code0_0)
 .save v(code1_9) v(code1_8) v(code1_7) v(code1_6) v(code1_5) v(code1_4) v(code1_3) v(code1_2) v(code1_1) v(code1_0)
 .save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.tran 1n 970n 0 0.1n uic
+.tran 1n 970n 0 {max_step} uic
 
 .control
 run

@@ -52,7 +52,7 @@ Overload in the comparator bench
    Raising one plate and lowering the other drove the pair's common source up by 0.43 V on its tail current, and two of six samples decided wrongly. Monotonic switching only ever lowers the higher side, so the comparator bench now raises one plate and lowers it again. An overload applied through the bench DAC's integrator also left 0.2 percent of it behind, which read as a recovery error of 0.5 LSB, so the overload is now a pulse.
 
 Tail headroom of the small pair at slow_cold (open)
-   The 2u/0.2u pair needs about 35 mV more source-gate voltage than the 6u pair, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. The row ``comparator_tail_change`` stays open at slow_cold.
+   The 2u/0.2u pair needs about 35 mV more source-gate voltage than the 6u pair, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong, so the loads stay at 105 um. The row ``comparator_tail_change`` stays open at slow_cold.
 
 Core
 ----
