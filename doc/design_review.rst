@@ -86,7 +86,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - A preamplifier tail left out of saturation at 0.50 V common mode at slow_cold loses about 21 percent of its current at the MSB decision.
      - Major
      - A 3 um tail at 4 uA, with the pair's body effect removed by its n-well tie.
-     - The comparator_tail_change row (at most 5 percent) at every corner. It stands in ``signoff/pending`` at 9.66 percent at slow_cold, because the 2u/0.2u pair that the sine rows need sits about 35 mV higher on its tail.
+     - The comparator_tail_change row (at most 5 percent) at every corner. It stands in ``signoff/pending`` at 9.66 percent at slow_cold, because the 2u/0.2u pair that the sine rows need sits higher on its tail.
    * - R5
      - The common mode ends near 0.015 V, not 0.05 V, and loads sized for 0.05 V leave the pair short of saturation at fast_hot.
      - Minor

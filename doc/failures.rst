@@ -34,7 +34,7 @@ Offset that moves with common mode (open)
    The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, brings the shift to 0.02 to 0.51 mV over the same five samples. With a 64u/4u tail the five samples gave 0.03 to 0.36 mV, but that tail held VBP for 300 ns after power-up (below). With the 19.2u/3u tail, sample 5 stays over the limit. The 2u/0.2u pair that the typical-corner SINAD needs (below) gives 0.07 to 0.60 mV over the same five samples, again with sample 5 over, and the row ``comparator_offset_shift`` stays open.
 
 Preamplifier tail out of saturation at slow_cold
-   The common source of the preamplifier pair sits about 0.45 V above the input, so at 0.50 V common mode and 1.08 V a tail leaves only 0.14 to 0.17 V of headroom. Tails of reasonable size sized for a saturation voltage near 0.12 V still lost 5 to 8 percent of their current there through length modulation. The pair's n-well is tied to its common source, which takes the body effect out of its source-gate voltage, and the tail is a 19.2u/3u device at 4 uA, 0.4 of a 48u/3u diode that carries 10 uA, which leaves a change of 4.6 percent at slow_cold. A 64u/4u tail at 4 uA gave 4.1 percent but put about 4 pF on VBP. That slewed down from VDD on 4 uA for about 300 ns after the supply ramp and after power-down, and every sample of a sine segment came out compressed by about 3 percent. VBP now settles to 90 percent within 64 ns at slow_cold.
+   The common source of the preamplifier pair sits about 0.45 V above the input, so at 0.50 V common mode and 1.08 V a tail leaves only 0.14 to 0.17 V of headroom. Tails of reasonable size sized for a saturation voltage near 0.12 V still lost 5 to 8 percent of their current there through length modulation. The pair's n-well is tied to its common source, which takes the body effect out of its source-gate voltage, and the tail is a 19.2u/3u device at 4 uA, 0.4 of a 48u/3u diode that carries 10 uA, which left a change of 4.6 percent at slow_cold with the 6u pair then in use. A 64u/4u tail at 4 uA gave 4.1 percent but put about 4 pF on VBP. That slewed down from VDD on 4 uA for about 300 ns after the supply ramp and after power-down, and every sample of a sine segment came out compressed by about 3 percent. VBP now settles to 90 percent within 64 ns at slow_cold.
 
 Preamplifier gate charge bending the MSB step
    A 32u/0.3u pair, wide for a low source-gate voltage, steers a gate charge that follows the input at the hold edge and returns to the top plates as the conversion balances the pair. The cdac bench, which loads one DAC side with the comparator, measured an MSB weight error of 1.65 to 2.44 LSB against 0.5 LSB, and the whole converter at tt missed codes 446 to 577 by up to 1.5 LSB, for 53.97 dB. A 6u/0.2u pair left an MSB weight error of 0.30 to 0.42 LSB, and the whole converter at tt still missed codes 481 and 542 by 1.34 LSB with opposite signs, for 55.02 dB. A record at 625 kHz, one cycle in 32 samples, missed codes near mid-scale in the same way and gave 56.75 dB, so the error is static and not in the sampling. The pair is now 2u/0.2u, a third of the gate, which brings the MSB weight error to -0.04 to 0.16 LSB and the whole converter to 58.87 dB at tt (below). Its larger source-gate voltage costs tail headroom at slow_cold (below).
@@ -43,7 +43,7 @@ Offset shift of a short preamplifier pair
    An 8u/0.13u pair gave MSB weight errors of 0.36 to 0.44 LSB, but five mismatch samples at tt gave offset shifts of 0.05 to 2.0 mV. The pair's source rises by 0.5 V over a conversion while its drains stay near 0.14 V, so a mismatch in drain-induced barrier lowering moves the offset. The 0.2 um pair keeps the shift under 0.4 mV.
 
 Pair saturation at fast_hot
-   The preamplifier outputs must stay under about 0.12 V at fast_hot, where the pair's source sits lowest at 0 V common mode. The 105 um poly loads at 4 uA leave 30 mV of margin there, which holds the preamplifier gain near 2.6 to 2.9.
+   The preamplifier outputs must stay under about 0.12 V at fast_hot, where the pair's source sits lowest at 0 V common mode. The 105 um poly loads at 4 uA leave 30 mV of margin there, which held the preamplifier gain near 2.6 to 2.9 with the 6u pair. The 2u pair now in use sits higher and leaves 91 mV of margin there, with a gain of 1.7 to 1.8.
 
 Preamplifier starved after the supply ramp
    A 1 pF cap from VBP to VDD held both tails off after the supply ramp, because the bias gate rose with the supply and came down only on the mirror current. The tails carried 5.5 uA of 10 uA when channel 1 converted its first sample 75 ns after the ramp, and the first sample of each sine segment read code 0. VBP now carries no decoupling, and the tails settle from power-down in about 72 ns.
@@ -52,7 +52,7 @@ Overload in the comparator bench
    Raising one plate and lowering the other drove the pair's common source up by 0.43 V on its tail current, and two of six samples decided wrongly. Monotonic switching only ever lowers the higher side, so the comparator bench now raises one plate and lowers it again. An overload applied through the bench DAC's integrator also left 0.2 percent of it behind, which read as a recovery error of 0.5 LSB, so the overload is now a pulse.
 
 Tail headroom of the small pair at slow_cold (open)
-   The 2u/0.2u pair needs about 35 mV more source-gate voltage than the 6u pair, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong, so the loads stay at 105 um. The row ``comparator_tail_change`` stays open at slow_cold.
+   The 2u/0.2u pair needs more source-gate voltage than the 6u pair at the same current, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong or stayed unresolved, so the loads stay at 105 um. The row ``comparator_tail_change`` stays open at slow_cold.
 
 Core
 ----
