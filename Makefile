@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all ctrl setup sine test signoff clean
+.PHONY: all ctrl setup sine test signoff crossed clean
 
 all: ctrl
 
@@ -29,6 +29,13 @@ test: all
 
 signoff: all
 	signoff run signoff/wilca.toml
+
+# Crossed corners, outside CI
+# One short bench of each block at each corner of signoff/crossed.toml, nominal devices only.
+CROSSED_CORNERS := ss_low_hot,ff_low_hot,ff_high_cold,ss_fast_passives,ff_slow_passives,sf,fs
+CROSSED_BENCHES := bootstrap cdac comparator sar_logic wakeup delay standby
+crossed: all
+	signoff sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out $(BUILD)/signoff/crossed
 
 clean:
 	rm -rf $(BUILD)
