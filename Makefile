@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all ctrl setup sine test signoff clean
+.PHONY: all ctrl layout layout_picture setup sine test signoff clean
 
-all: ctrl
+all: ctrl layout
 
 # Controller for ngspice's d_cosim
 ctrl: $(BUILD)/ctrl/wilca_ctrl.vvp
@@ -13,6 +13,16 @@ ctrl: $(BUILD)/ctrl/wilca_ctrl.vvp
 $(BUILD)/ctrl/wilca_ctrl.vvp: rtl/wilca_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# Drawn core from its generator
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py
+	$(PYTHON) layout/core.py
+
+# Picture of the drawn core for the documents
+layout_picture:
+	$(PYTHON) layout/core.py --picture
 
 # Python packages of the benches and tests
 setup:

@@ -140,3 +140,33 @@ Controller missing from a co-simulation
 
 Misses at fast_hot (open)
    With every other fix in, the fast_hot sine gives 53.76 dB against the 54 dB of ``sine_every_corner``. The record misses a fitted sine by up to 1.6 LSB, at codes 664 and 359, and by about 1.0 LSB at codes 820 and 203 and at 49 and 974, each pair mirror images about mid-scale with opposite signs. The off sampling switch leaks up to 16 nA into a top plate near 0 V at 70 C, which over the last 30 ns of a conversion makes about 0.2 LSB, not the whole miss. A rerun of the first segment to 650 ns showed where the misses come from. Channel 1's conversion of code 664 took its seventh decision the wrong way, with -1.07 mV between the top plates and -1.8 mV between the preamplifier outputs, right after a decision the other way, and ended 2.9 mV from balance. The conversion of code 172 went wrong the same way at +0.29 mV. The latch therefore decides as if it had an offset of more than 1 mV at its input there, which the comparator's own bench at fast_hot does not show, and why is not found yet. The row stays open at fast_hot.
+
+Core layout
+-----------
+
+Ideal wire loads in the core netlist
+   The core netlist carried estimated wire loads of 5 to 20 fF as ideal capacitors, and the layout's LVS refused them as elements that cannot be drawn. Written as the kit's ``cparasitic`` they were refused the same way. The estimates are gone from the core netlist, since the extracted core now carries its own wiring.
+
+Unit cap under the smallest MIM area
+   A 1.14 um square MIM has an area of 1.2996 um², and the kit's deck asks for at least 1.30 um² a device (MIM.f). The unit cap is drawn 1.14 by 1.145 um, 0.4 percent over the netlist's unit, which LVS accepts within its 1 percent.
+
+Unit cap plate under the TopMetal1 width
+   The kit's unit cap has a top plate of 1.26 um on TopMetal1, under the 1.64 um that TM1.a asks for. The plate's lead is 1.64 um wide and now covers the whole plate.
+
+Gap between a finger and its gate bar
+   On a 0.2 um finger the kit's PCell ends the poly 0.18 um past the channel rather than past the wider Activ of its contacts, so a gate bar drawn 0.18 um past the Activ left a 50 nm gap. Each gate bar now starts at the end of the PCell's poly.
+
+Small Metal1 islands
+   The drain strips of 0.2 and 0.3 um fingers with their via pads stayed under the 0.09 um² that M1.d asks for, and so did a gate contact with its via. The strips of narrow fingers are lengthened by 0.3 um away from the gate, and each gate contact's Metal1 is 0.36 um wide.
+
+PHASE from the wrong flip-flop output
+   The kit's ``sg13g2_dfrbp_1`` takes its ports in the order Q, Q_N, CLK, D, RESET_B, so the retiming flip-flop drives PHASE from Q_N. The first drawing took PHASE from Q, and LVS found the phase generator's nets wired differently. PHASE now leaves from Q_N.
+
+Cells placed 30 nm apart
+   Taking a kit cell's width from its bounding box counted the 0.27 um overhang of ``sg13g2_nor2b_1`` as 0.24 um, and left a 30 nm gap between two cells' Activ (Act.b). Each cell's width is now the length of its VSS rail.
+
+Supply stubs through the mirror row
+   The phase generator's supply stubs ran down to the supply tracks through the drain stubs of the starving mirror row and came within 0.2 um of one. The phase generator's rails now join the lines' rails beside it.
+
+Skew bench without the channel load
+   The channel clock load of the other core benches holds the bootstrapped switch, which the core's own configuration does not list, so ngspice found no such subcircuit. The core skew bench loads each line with the sequencer inverter and 50 fF.

@@ -37,7 +37,7 @@ PIN_Y = -6.0
 GRID = 0.005
 
 # Core channel below the lines
-TRACKS = {"TRK": -6.6, "tail0": -7.1, "tail1": -7.6, "VSS": -8.1, "VDD": -8.6, "PD": -9.1}
+TRACKS = {"TRK": -6.6, "near": -7.1, "far": -7.6, "VSS": -8.1, "VDD": -8.6, "PD": -9.1}
 LABEL_Y = -10.5
 MIRROR_Y = -13.5
 BIAS_TRACKS = {"PD": -14.3, "power_up": -14.8, "IBIAS": -15.3, "VBN": -15.8, "VBP": -16.3}
@@ -464,6 +464,11 @@ def phase_gen(core, layout):
 
 # Starving mirrors
 
+def tail_track(line, x):
+    """Track of a line's tail at x: line 0 takes the near track left of the axis and line 1 right of it."""
+    return TRACKS["near"] if (x < 0) != bool(line) else TRACKS["far"]
+
+
 def mirror_row(core):
     """Both lines' starving mirrors, the bias diode and its copy in one interdigitated row with a dummy at each end."""
     y0 = MIRROR_Y
@@ -496,7 +501,7 @@ def mirror_row(core):
         if kind != "x":
             core.via(1, drain_x, drain_y)
         if kind in "AB":
-            track = TRACKS["tail0" if kind == "A" else "tail1"]
+            track = tail_track(kind == "B", drain_x)
             core.wire(2, [(drain_x, drain_y), (drain_x, track)])
             core.via(2, drain_x, track)
         elif kind in "dm":
@@ -656,9 +661,7 @@ def core_layout():
         trk_x = pin(channel, "TRK")
         drop(trk_x, TRACKS["TRK"])
         core.wire(3, [(placed[f"TRK{channel}"][1], TRACKS["TRK"]), (trk_x, TRACKS["TRK"])])
-        tail = f"tail{channel}"
-        drop(pin(channel, "tail"), TRACKS[tail])
-        core.wire(3, [(min(pin(channel, "tail"), -mirror_half), TRACKS[tail]), (max(pin(channel, "tail"), mirror_half), TRACKS[tail])])
+        drop(pin(channel, "tail"), TRACKS["near"])
         drop(pin(channel, "VSS"), TRACKS["VSS"])
         drop(pin(channel, "VDD"), TRACKS["VDD"])
         for bank in range(5):
@@ -673,6 +676,16 @@ def core_layout():
         core.label(2, f"TRKD{channel}", trkd_x, LABEL_Y)
     for net in ("VSS", "VDD"):
         core.wire(3, [(-width, TRACKS[net]), (width, TRACKS[net])])
+
+    # Tail tracks, which change places under the axis so that each line's tail sees the same wiring
+    for side in (-1, 1):
+        for y in (TRACKS["near"], TRACKS["far"]):
+            reach = max(offset + pins["tail"], mirror_half) if y == TRACKS["near"] else mirror_half
+            core.wire(3, [(side * reach, y), (side * 0.6, y)])
+    core.via(3, -0.6, TRACKS["near"])
+    core.via(3, 0.6, TRACKS["far"])
+    core.wire(4, [(-0.6, TRACKS["near"]), (0.6, TRACKS["near"]), (0.6, TRACKS["far"])])
+    core.wire(3, [(-0.6, TRACKS["far"]), (0.0, TRACKS["far"]), (0.0, TRACKS["near"]), (0.6, TRACKS["near"])])
 
     # Phase generator rails joined to the lines' rails
     line_vdd = line_rail[0] + 0.25
@@ -721,15 +734,17 @@ def core_layout():
     return layout, core.cell
 
 
-def picture(layout, cell, path):
+def picture(cell, path):
     """Write a small overview of the layout with the kit's layer colours."""
     import klayout.lay as lay
+    box = cell.dbbox()
     view = lay.LayoutView()
     view.load_layout(OUTPUT, True)
     view.load_layer_props(os.path.join(PDK, "libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 1600, 500)
+    view.zoom_box(box.enlarged(2.0, 2.0))
+    width = 2000
+    view.save_image(path, width, int(width * (box.height() + 4.0) / (box.width() + 4.0)))
 
 
 def main():
@@ -747,7 +762,7 @@ def main():
     layout.write(OUTPUT)
     print(f"wrote {OUTPUT}")
     if "--picture" in sys.argv:
-        picture(layout, cell, PICTURE)
+        picture(cell, PICTURE)
         print(f"wrote {PICTURE}")
 
 
