@@ -34,6 +34,7 @@ GATE_Y = 3.8
 NMOS_GATE_Y = 3.33
 PMOS_GATE_Y = 4.27
 PIN_Y = -6.0
+PLATE_Y = 7.95
 GRID = 0.005
 
 # Core channel below the lines
@@ -45,6 +46,7 @@ BIAS_Y = -27.5
 
 
 def snap(value):
+    """Round a cut's centre to 10 nm, so that the edges of the cut and of its pads fall on the 5 nm grid."""
     return round(value / 0.01) * 0.01
 
 
@@ -92,28 +94,34 @@ class Device:
 
     cache = {}
 
-    def __init__(self, sheet, kind, x, w, l, ng=1, edge=None):
+    @staticmethod
+    def pcell(layout, kind, w, l, ng=1):
+        """The kit's PCell variant and its Activ box, made once for each size."""
         key = (kind, round(w, 4), round(l, 4), ng)
         if key not in Device.cache:
-            Device.cache[key] = sheet.layout.create_cell(kind, "SG13_dev", {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": ng})
-        pcell = Device.cache[key]
+            cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": ng})
+            Device.cache[key] = cell, db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox().to_dtype(layout.dbu)
+        return Device.cache[key]
+
+    def __init__(self, sheet, kind, x, w, l, ng=1, edge=None):
         layout = sheet.layout
-        activ = db.Region(pcell.begin_shapes_rec(layout.layer(*ACTIV))).merged().bbox().to_dtype(layout.dbu)
+        pcell, activ = Device.pcell(layout, kind, w, l, ng)
         edge = (NMOS_TOP if kind == "nmos" else PMOS_BOTTOM) if edge is None else edge
         self.dx = x - activ.left
         self.dy = edge - (activ.top if kind == "nmos" else activ.bottom)
         sheet.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(db.DVector(self.dx, self.dy))))
         self.sheet, self.kind, self.ng = sheet, kind, ng
         self.activ = activ.moved(db.DVector(self.dx, self.dy))
-        strips = db.Region(pcell.begin_shapes_rec(layout.layer(*METAL[1]))).merged()
-        self.strips = sorted((box.to_dtype(layout.dbu).moved(db.DVector(self.dx, self.dy)) for box in (p.bbox() for p in strips.each())),
-                             key=lambda box: box.left)
-        polys = db.Region(pcell.begin_shapes_rec(layout.layer(*POLY))).merged()
-        self.polys = sorted((box.to_dtype(layout.dbu).moved(db.DVector(self.dx, self.dy)) for box in (p.bbox() for p in polys.each())),
-                            key=lambda box: box.left)
+        self.strips = self.boxes(pcell, METAL[1])
+        self.polys = self.boxes(pcell, POLY)
         self.inner = self.activ.top if kind == "nmos" else self.activ.bottom
-        self.outer = self.activ.bottom if kind == "nmos" else self.activ.top
         self.sign = 1 if kind == "nmos" else -1
+
+    def boxes(self, pcell, layer):
+        """The PCell's shapes on one layer, merged, as boxes in place from left to right."""
+        region = db.Region(pcell.begin_shapes_rec(self.sheet.layout.layer(*layer))).merged()
+        moved = (polygon.bbox().to_dtype(self.sheet.layout.dbu).moved(db.DVector(self.dx, self.dy)) for polygon in region.each())
+        return sorted(moved, key=lambda box: box.left)
 
     def x(self, index):
         return self.strips[index].center().x
@@ -149,7 +157,7 @@ class Device:
 
 
 def rails(sheet, x1, x2, vdd_rail):
-    """Draw both rails with their substrate and well ties, and the well of the PMOS row."""
+    """Draw both rails with their substrate and well ties, and the well and implant of the PMOS row."""
     sheet.box(METAL[1], x1, VSS_RAIL[0], x2, VSS_RAIL[1])
     sheet.box(METAL[1], x1, vdd_rail[0], x2, vdd_rail[1])
     for rail, implant in ((VSS_RAIL, True), (vdd_rail, False)):
@@ -162,9 +170,10 @@ def rails(sheet, x1, x2, vdd_rail):
             sheet.box(CONT, x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
             x += 0.5
     sheet.box(NWELL, x1, PMOS_BOTTOM - 0.31, x2, vdd_rail[1] + 0.3)
+    sheet.box(PSD, x1, PMOS_BOTTOM - 0.3, x2, vdd_rail[0] - 0.3)
 
 
-def inverter(sheet, x, nmos, pmos, vdd_rail, gate_net=True):
+def inverter(sheet, x, nmos, pmos, vdd_rail):
     """A column of one NMOS under one PMOS with a common gate contacted on its left. Returns (devices, gate x, output x)."""
     gate_x = x
     n = Device(sheet, "nmos", x + 0.5, *nmos)
@@ -176,8 +185,7 @@ def inverter(sheet, x, nmos, pmos, vdd_rail, gate_net=True):
     sheet.wire(2, [(out_x, NMOS_BAR), (out_x, PMOS_BAR)])
     n.gate(gate_x, GATE_Y)
     p.gate(gate_x, GATE_Y)
-    if gate_net:
-        sheet.via(1, gate_x, GATE_Y)
+    sheet.via(1, gate_x, GATE_Y)
     return (n, p), gate_x, out_x
 
 
@@ -229,10 +237,13 @@ def delay_line(layout):
     for bank in range(5):
         tracks[f"select{bank}"] = -0.8 - 0.5 * (2 * bank)
         tracks[f"deselect{bank}"] = -0.8 - 0.5 * (2 * bank + 1)
-    pitch = 3.3
+    # Widen the unit pitch past the caps' 3.3 um only where the unit gates need it
+    probe = Sheet(layout, "unit_probe")
+    pitch = max(3.3, trim_unit(probe, 0.0, 0, tracks, vdd_rail)[1] + 0.4)
+    layout.delete_cell(probe.cell.cell_index())
     places = [None] + order + [None]
     for index, bank in enumerate(places):
-        plate_offset = trim_unit(sheet, first + index * pitch, bank, tracks, vdd_rail)
+        plate_offset, _ = trim_unit(sheet, first + index * pitch, bank, tracks, vdd_rail)
     last = first + len(places) * pitch
     cap_sheet(sheet, first, len(places), pitch, plate_offset, last + 0.1)
 
@@ -256,12 +267,12 @@ def delay_line(layout):
         sheet.wire(3, [(first, y), (x - 0.6, y)])
 
     # Output buffer
-    (_, _), ramp_x, sharp_x = inverter(sheet, x + 0.3, (0.8, 0.13, 1), (2.4, 0.13, 2), vdd_rail)
+    _, ramp_x, sharp_x = inverter(sheet, x + 0.3, (0.8, 0.13, 1), (2.4, 0.13, 2), vdd_rail)
     sheet.wire(2, [(ramp_x, GATE_Y), (ramp_x, PMOS_BAR)])
     sheet.via(2, ramp_x, PMOS_BAR)
     for y in (NMOS_BAR, PMOS_BAR):
         sheet.wire(3, [(ramp_start, y), (ramp_x, y)])
-    (_, _), sharp_gate_x, trkd_x = inverter(sheet, sharp_x + 0.7, (3.0, 0.13, 2), (6.0, 0.13, 4), vdd_rail)
+    _, sharp_gate_x, trkd_x = inverter(sheet, sharp_x + 0.7, (3.0, 0.13, 2), (6.0, 0.13, 4), vdd_rail)
     sheet.wire(2, [(sharp_x, GATE_Y), (sharp_gate_x, GATE_Y)])
     sheet.wire(2, [(trkd_x, NMOS_BAR), (trkd_x, PIN_Y)])
     pins["TRKD"] = trkd_x
@@ -279,16 +290,19 @@ def delay_line(layout):
 
 def trim_unit(sheet, x, bank, tracks, vdd_rail):
     """One trim unit, a transmission gate to its cap beside a dummy gate, or a dummy unit tied off when bank is None.
-    Returns the offset of the plate column from x."""
+    Returns the offset of the plate column from x and the unit's width."""
     ngate = Device(sheet, "nmos", x + 0.3, *UNIT_NMOS)
     pgate = Device(sheet, "pmos", x + 0.3, *UNIT_PMOS)
     plate_x = ngate.x(0)
     select_x = plate_x + 0.55
-    ramp_x = select_x + 0.5
+    ramp_x = max(select_x + 0.5, ngate.x(1), pgate.x(1))
     deselect_x = ramp_x + 0.55
-    spare_x = deselect_x + 0.51
-    ndummy = Device(sheet, "nmos", spare_x - (ngate.x(1) - ngate.activ.left), *UNIT_NMOS)
-    pdummy = Device(sheet, "pmos", spare_x - (pgate.x(1) - pgate.activ.left), *UNIT_PMOS)
+
+    # Place the dummy gates so that their far strips line up with the spare column
+    reach = [device.x(1) - device.activ.left for device in (ngate, pgate)]
+    spare_x = max(deselect_x + 0.51, ngate.activ.right + 0.35 + reach[0], pgate.activ.right + 0.35 + reach[1])
+    ndummy = Device(sheet, "nmos", spare_x - reach[0], *UNIT_NMOS)
+    pdummy = Device(sheet, "pmos", spare_x - reach[1], *UNIT_PMOS)
 
     # Gate contacts
     for device, gate_y in ((ngate, NMOS_GATE_Y), (pgate, PMOS_GATE_Y), (ndummy, NMOS_GATE_Y), (pdummy, PMOS_GATE_Y)):
@@ -337,10 +351,8 @@ def trim_unit(sheet, x, bank, tracks, vdd_rail):
             sheet.via(1, column, vdd_y)
         sheet.box(METAL[1], ramp_x - 0.13, VSS_RAIL[1], ramp_x + 0.13, NMOS_BAR)
         sheet.box(METAL[1], ramp_x - 0.13, PMOS_BAR, ramp_x + 0.13, vdd_rail[0])
-    return plate_x - x
+    return plate_x - x, max(ndummy.activ.right, pdummy.activ.right) - x
 
-
-PLATE_Y = 7.95
 
 
 def cap_sheet(sheet, first, count, pitch, plate_offset, vss_x):
@@ -472,9 +484,9 @@ def tail_track(line, x):
 def mirror_row(core):
     """Both lines' starving mirrors, the bias diode and its copy in one interdigitated row with a dummy at each end."""
     y0 = MIRROR_Y
-    pitch = 2.4
     units = "x" + MIRROR_ORDER + "x"
-    widths = [1.18 if kind in "dm" else 2.06 for kind in units]
+    fingers = [1 if kind in "dm" else 2 for kind in units]
+    widths = [Device.pcell(core.layout, "nmos", 0.5 * count, 0.5, count)[1].width() for count in fingers]
     total = sum(widths) + 0.34 * (len(units) - 1)
     x = -total / 2
     rail = (y0 + VSS_RAIL[0], y0 + VSS_RAIL[1])
@@ -541,7 +553,7 @@ def mirror_row(core):
 
 # Bias block
 
-def split_column(core, x, nmos, pmos, vdd_rail):
+def split_column(core, x, nmos, pmos):
     """An NMOS under a PMOS with their own gates: the PMOS gate contact at x, the NMOS one at x + 0.5."""
     n = Device(core, "nmos", x + 1.5, *nmos)
     p = Device(core, "pmos", x + 1.5, *pmos)
@@ -560,16 +572,15 @@ def up(core, x, y, net):
 def bias(core, x0):
     """The bias block in one row whose rails sit at BIAS_Y, its nets on Metal3 tracks above it."""
     vdd_rail = (9.1, 9.6)
-    row = Sheet(core.layout, "bias")
-    sheet = row
+    sheet = Sheet(core.layout, "bias")
 
     # Power-down inverter
-    (n, p), pd_x, out_x = inverter(sheet, 0.5, (0.15, 0.13, 1), (0.3, 0.13, 1), vdd_rail)
+    _, pd_x, out_x = inverter(sheet, 0.5, (0.15, 0.13, 1), (0.3, 0.13, 1), vdd_rail)
     stubs = [(pd_x, GATE_Y, "PD"), (out_x, PMOS_BAR, "power_up")]
 
     # Mirror gate switch
     x = out_x + 0.7
-    n, p = split_column(sheet, x, (2.0, 0.13, 2), (4.0, 0.13, 2), vdd_rail)
+    n, p = split_column(sheet, x, (2.0, 0.13, 2), (4.0, 0.13, 2))
     stubs += [(x, PMOS_GATE_Y, "PD"), (x + 0.5, NMOS_GATE_Y, "power_up")]
     vbn_x, ibias_x = x + 1.0, max(n.activ.right, p.activ.right) + 0.5
     n.bar([0, 2], n.activ.bottom + 0.3, [vbn_x])
@@ -582,7 +593,7 @@ def bias(core, x0):
 
     # Clamp and preamplifier release
     x = ibias_x + 0.7
-    n, p = split_column(sheet, x, (0.5, 0.13, 1), (0.5, 0.13, 1), vdd_rail)
+    n, p = split_column(sheet, x, (0.5, 0.13, 1), (0.5, 0.13, 1))
     stubs += [(x, PMOS_GATE_Y, "power_up"), (x + 0.5, NMOS_GATE_Y, "PD")]
     n.to_rail([0], VSS_RAIL[1])
     p.to_rail([0], vdd_rail[0])
@@ -619,7 +630,7 @@ def bias(core, x0):
     end = cap_x + 8.0 + 1.0
 
     rails(sheet, 0.0, end, vdd_rail)
-    core.place(row.cell, x0 - end / 2, BIAS_Y)
+    core.place(sheet.cell, x0 - end / 2, BIAS_Y)
     shift = x0 - end / 2
     for sx, sy, net in stubs:
         up(core, sx + shift, sy + BIAS_Y, net)
