@@ -168,5 +168,8 @@ Cells placed 30 nm apart
 Supply stubs through the mirror row
    The phase generator's supply stubs ran down to the supply tracks through the drain stubs of the starving mirror row and came within 0.2 um of one. The phase generator's rails now join the lines' rails beside it.
 
+Unequal tail wiring
+   In the first drawing each line's tail had a track of its own across the whole mirror row. Line 1's track ran beside the VSS track along its whole length, and line 0's beside the short TRK tracks, and the extraction gave line 1's tail 55.0 fF against 48.6 fF, and the skew of the two lines at equal code reached 0.9 ps at fast_hot against the 1 ps bound of ``core_skew``. The two tracks now change places under the axis, both tails carry 51.8 fF, and the skew lies within -0.2 to 0.1 ps at the three corners.
+
 Skew bench without the channel load
    The channel clock load of the other core benches holds the bootstrapped switch, which the core's own configuration does not list, so ngspice found no such subcircuit. The core skew bench loads each line with the sequencer inverter and 50 fF.
