@@ -8,18 +8,30 @@ class RunError(Exception):
     pass
 
 
-def inline(text, root):
+def subcircuits(path):
+    """Return the names of the subcircuits that a SPICE file defines."""
+    with open(path) as handle:
+        return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt ")}
+
+
+def inline(text, root, supplied=frozenset()):
     """Return deck text with every project include replaced by the file's own text, $ROOT filled in.
 
     ngspice would expand $ROOT in an include line from the environment, but not inside the
-    controller's d_cosim arguments, so the project's files are inlined instead.
+    controller's d_cosim arguments, so the project's files are inlined instead. A file whose
+    subcircuits all come with the run's cells (supplied) is left out, as signoff leaves out a
+    deck's own copies of its cells, so that a drawn cell runs from its extraction.
     """
     lines = []
     for line in text.replace("$ROOT", root).splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(root + "/"):
+            names = subcircuits(words[1])
+            if names and names <= supplied:
+                lines.append(f"* {words[1][len(root) + 1:]} comes with the cells of the run")
+                continue
             with open(words[1]) as handle:
-                lines.append(inline(handle.read(), root))
+                lines.append(inline(handle.read(), root, supplied))
         else:
             lines.append(line)
     return "\n".join(lines)
@@ -32,7 +44,7 @@ def deck_text(template, root, header, netlist, parameters=""):
     lines = [title, f".include {header}", f".include {netlist}"]
     if parameters:
         lines.append(parameters)
-    return "\n".join(lines) + "\n" + inline(body, root) + "\n"
+    return "\n".join(lines) + "\n" + inline(body, root, subcircuits(netlist)) + "\n"
 
 
 FAILURE_MARKS = ["Error", "aborted", "Unable to open", "mismatched XSPICE/co-simulator"]

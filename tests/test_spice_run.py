@@ -58,8 +58,10 @@ def test_a_clean_log_passes(tmp_path):
 def test_deck_text_places_the_header_first(tmp_path):
     template = tmp_path / "template.sp"
     template.write_text("title line\n.end\n")
-    text = spice_run.deck_text(str(template), "/project", "/h.spice", "/n.spice", ".param a=1")
-    assert text.splitlines() == ["title line", ".include /h.spice", ".include /n.spice", ".param a=1",
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* no cells\n")
+    text = spice_run.deck_text(str(template), "/project", "/h.spice", str(netlist), ".param a=1")
+    assert text.splitlines() == ["title line", ".include /h.spice", f".include {netlist}", ".param a=1",
                                  ".end"]
 
 
@@ -69,7 +71,8 @@ def test_project_includes_are_inlined(tmp_path):
     (tmp_path / "bench" / "inner.inc").write_text(".model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
     template = tmp_path / "template.sp"
     template.write_text("title\n.include $ROOT/bench/outer.inc\n.include /elsewhere/kit.lib\n.end\n")
-    text = spice_run.deck_text(str(template), str(tmp_path), "/h.spice", "/n.spice")
+    (tmp_path / "n.spice").write_text("* no cells\n")
+    text = spice_run.deck_text(str(template), str(tmp_path), "/h.spice", str(tmp_path / "n.spice"))
     assert f'sim_args=["{tmp_path}/build/x.vvp"]' in text
     assert "R1 in out 1k" in text
     assert ".include /elsewhere/kit.lib" in text
@@ -79,5 +82,39 @@ def test_project_includes_are_inlined(tmp_path):
 def test_a_missing_include_fails(tmp_path):
     template = tmp_path / "template.sp"
     template.write_text("title\n.include $ROOT/bench/absent.inc\n.end\n")
+    (tmp_path / "n.spice").write_text("* no cells\n")
     with pytest.raises(FileNotFoundError):
-        spice_run.deck_text(str(template), str(tmp_path), "/h.spice", "/n.spice")
+        spice_run.deck_text(str(template), str(tmp_path), "/h.spice", str(tmp_path / "n.spice"))
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    template = tmp_path / "template.sp"
+    template.write_text("title\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        spice_run.deck_text(str(template), str(tmp_path), "/h.spice", str(tmp_path / "absent.spice"))
+
+
+def test_a_cell_that_the_run_supplies_is_left_out(tmp_path):
+    print("core comes extracted with the run's cells, the channel does not")
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "core.sp").write_text("* core\n.subckt core a b\nR1 a b 1k\n.ends core\n")
+    (tmp_path / "circuits" / "channel.sp").write_text(".subckt channel a b\nR2 a b 2k\n.ends\n"
+                                                     ".subckt core a b\nR3 a b 3k\n.ends\n")
+    (tmp_path / "n.spice").write_text("* extracted\n.SUBCKT core a b\nC1 a b 1f\n.ENDS\n")
+    template = tmp_path / "template.sp"
+    template.write_text("title\n.include $ROOT/circuits/core.sp\n.include $ROOT/circuits/channel.sp\n.end\n")
+    text = spice_run.deck_text(str(template), str(tmp_path), "/h.spice", str(tmp_path / "n.spice"))
+    assert "R1 a b 1k" not in text
+    assert "* circuits/core.sp comes with the cells of the run" in text
+    assert "R2 a b 2k" in text and "R3 a b 3k" in text
+
+
+def test_a_cell_that_the_run_lacks_is_inlined(tmp_path):
+    print("the netlist holds other cells only, so core is inlined")
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "core.sp").write_text(".subckt core a b\nR1 a b 1k\n.ends core\n")
+    (tmp_path / "n.spice").write_text(".subckt bias a b\nR9 a b 9k\n.ends\n")
+    template = tmp_path / "template.sp"
+    template.write_text("title\n.include $ROOT/circuits/core.sp\n.end\n")
+    text = spice_run.deck_text(str(template), str(tmp_path), "/h.spice", str(tmp_path / "n.spice"))
+    assert "R1 a b 1k" in text
