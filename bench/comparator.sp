@@ -1,9 +1,20 @@
 Comparator testbench
 
-* Timing: the bit clock's source rises at 2 ns + k 6.25 ns. The bench runs 13 segments of 18
+* Timing: the bit clock's source rises at 2 ns + k 6.25 ns. The bench runs 17 segments of 18
 * cycles. Each samples both inputs at one common mode through the sampling switches onto 1.1 pF
 * top plates in cycles 0 and 1, decides from cycle 2 on while an ideal bench DAC moves the bottom
 * plates, and so holds the charge as a channel does.
+*
+* The first four segments sample at the common mode of the seventh decision. The first searches the
+* offset there as segments 1 to 10 do, and the bench DAC then holds it. The next three, the
+* small-input segments, move the bottom plates about that offset 0.7 ns after each clock edge, as
+* the SAR logic does. Each group of four decisions takes a large input of one sign, a small one of
+* the other, the large one of the second sign and the small one of the first. The large input is
+* the step that the sixth decision switches, eight units or about 7.6 mV, and the small inputs rise
+* from 0.1 mV to 1.2 mV by 0.1 mV from group to group. These four segments run twice, at the bench's
+* own tolerances and at those of the whole-circuit decks.
+*
+* The other 13 segments start at 452 ns:
 *
 * | Cycles of a segment | Difference at the top plates | Use |
 * |---|---|---|
@@ -31,7 +42,8 @@ ROTHER other vss 110k $ holds the drain near the level of a common source
 CVBP vbp vss 20f $ estimated wire load
 
 * Schedule
-.param period=6.25n first=2n cycles=18
+.param period=6.25n cycles=18 memory_first=2n
+.param pattern_first={memory_first+cycles*period} first={memory_first+4*cycles*period}
 .param lsb={2/1024} overdrive={0.56*lsb} step=16m
 .func segment() {floor((time-first)/(cycles*period))}
 .func cycle() {floor((time-first)/period) - cycles*segment()}
@@ -47,7 +59,9 @@ CVBP vbp vss 20f $ estimated wire load
 .param move4={first+4*cycles*period+3.4n} move5={first+5*cycles*period+3.4n} move6={first+6*cycles*period+3.4n}
 .param move7={first+7*cycles*period+3.4n} move8={first+8*cycles*period+3.4n} move9={first+9*cycles*period+3.4n}
 .param move10={first+10*cycles*period+3.4n} move11={first+11*cycles*period+3.4n} move12={first+12*cycles*period+3.4n}
-VCM cm 0 PWL(0 0
+.param move0={first+3.4n}
+VCM cm 0 PWL(0 {cm3}
++ {move0} {cm3} {move0+1n} 0
 + {move1} 0 {move1+1n} {cm9}
 + {move2} {cm9} {move2+1n} {cm8}
 + {move3} {cm8} {move3+1n} {cm7}
@@ -67,14 +81,14 @@ RINP inp_source inp 25
 RINN inn_source inn 25
 
 * Bit clock through kit gates, held low while tracking as the SAR logic holds it
-VCLK clk_source 0 PULSE(0 {vdd} {first} 0.1n 0.1n 3.025n {period})
+VCLK clk_source 0 PULSE(0 {vdd} {memory_first} 0.1n 0.1n 3.025n {period})
 RCLK clk_source clk_in 50
 XCLKINV clk_b clk_in vdd vss sg13g2_inv_1
 XCLKGATE clk clk_b trkd vdd vss sg13g2_nor2_2
 
 * Track clock through a kit buffer, high from 3.3 ns after the clock edge of cycle 0 to 2.7 ns
 * before that of cycle 2
-VTRK trk_source 0 PULSE(0 {vdd} {first+3.3n} 0.1n 0.1n {period+0.05n} {cycles*period})
+VTRK trk_source 0 PULSE(0 {vdd} {memory_first+3.3n} 0.1n 0.1n {period+0.05n} {cycles*period})
 RTRK trk_source trk_in 50
 XTRK trkd trk_in vdd vss sg13g2_buf_4
 
@@ -91,19 +105,38 @@ XCN topn bottomn cap_cmim w=27u l=27u
 * again, as monotonic switching only lowers the higher side, so the lower side holds the pair's
 * common source where it was. It is a pulse rather than an integral, which would keep an error
 * of some 0.2 percent of it.
-VLATE late 0 PULSE(0 1 {first+2.1n} 0.1n 0.1n 0.8n {period})
+VLATE late 0 PULSE(0 1 {memory_first+2.1n} 0.1n 0.1n 0.8n {period})
 VEARLY early 0 PULSE(0 1 {first+1.2n} 0.1n 0.1n 0.8n {period})
 VOVERLOADP overload_p 0 PULSE(0 1 {first+(cycles+15)*period+1.2n} 0.9n 0.9n {period-0.9n} {2*cycles*period})
 VOVERLOADN overload_n 0 PULSE(0 1 {first+15*period+1.2n} 0.9n 0.9n {period-0.9n} {2*cycles*period})
-.func searching() {segment() < 11.5}
+.func searching() {segment() < -3.5 ? 1 : segment() < -0.5 ? 0 : segment() < 11.5}
 .func overload() {max(0, min(2*(v(cm)-cm0), 0.98-v(cm)))}
 CACCUMULATE accumulate 0 1p
 BSEARCH 0 accumulate I = {1p/0.9n} * (searching() ? (
 + v(late) * ((cycle() > 1.5 && cycle() < 13.5) ? -step*pow(2, 2-cycle())*(v(outp)-v(outn))/v(vdd) : 0) +
 + v(early) * ((cycle() > 12.5 && cycle() < 13.5) ? overdrive : (cycle() > 13.5 && cycle() < 14.5) ? -2*overdrive :
 + (cycle() > 15.5 && cycle() < 16.5 && even()) ? 2*overdrive : 0)) : 0)
-BBOTTOMP bottomp 0 V = 0.5 + v(accumulate)/2 + overload()*v(overload_p)
-BBOTTOMN bottomn 0 V = 0.5 - v(accumulate)/2 + overload()*v(overload_n)
+
+* Inputs of the small-input segments
+* Each decision's input is set 0.7 ns after the clock edge before it, and over 0.4 ns, as a DAC side
+* settles after the SAR logic has switched it. The first input of a segment comes 4.2 ns after the
+* edge of cycle 1, once the sampling switches are open.
+.param memory_large={8*unit} memory_step=0.1m memory_segments=3
+.func memory_cycle() {floor((time-pattern_first)/period)}
+.func memory_segment(count) {floor(count/cycles)}
+.func memory_decision(count) {count - cycles*memory_segment(count) - 2}
+.func memory_phase(count) {memory_decision(count) - 4*floor(memory_decision(count)/4)}
+.func memory_small(count) {(4*memory_segment(count) + floor(memory_decision(count)/4) + 1)*memory_step}
+.func memory_input(count) {(count < -0.5 || count > memory_segments*cycles - 0.5 || memory_decision(count) < -0.5) ? 0 :
++ memory_phase(count) < 0.5 ? memory_large : memory_phase(count) < 1.5 ? -memory_small(count) :
++ memory_phase(count) < 2.5 ? -memory_large : memory_small(count)}
+.func memory_delay(count) {abs(memory_decision(count) + 1) < 0.5 ? 4.2n : 0.7n}
+.func memory_ramp(count) {min(1, max(0, (time - pattern_first - count*period - memory_delay(count))/0.4n))}
+BMEMORY memory 0 V = memory_input(memory_cycle()) +
++ (memory_input(memory_cycle() + 1) - memory_input(memory_cycle()))*memory_ramp(memory_cycle())
+
+BBOTTOMP bottomp 0 V = 0.5 + v(accumulate)/2 + v(memory)/2 + overload()*v(overload_p)
+BBOTTOMN bottomn 0 V = 0.5 - v(accumulate)/2 - v(memory)/2 + overload()*v(overload_n)
 
 * Device under test, each output loaded by four kit inputs and its wire
 XDUT topp topn clk trkd vbp outp outn vdd_cmp vss comparator
@@ -127,13 +160,15 @@ save v(xdut.preamp_p) v(xdut.preamp_n) v(xdut.short)
 save @n.xdut.xptail.nsg13_lv_pmos[ids]
 save @n.xdut.xpinp.nsg13_lv_pmos[vds] @n.xdut.xpinp.nsg13_lv_pmos[vdss]
 save @n.xdut.xpinn.nsg13_lv_pmos[vds] @n.xdut.xpinn.nsg13_lv_pmos[vdss]
-echo "comparator: simulating 13 segments"
-tran 0.1n 1440n
+echo "comparator: simulating 17 segments"
+tran 0.1n 1890n
 rusage time
 echo "comparator: measuring"
 
 let period = 6.25n
-let first = 2n
+let memory_first = 2n
+let pattern_first = 114.5n
+let first = 452n
 let cycles = 18
 let lsb = 2/1024
 let half = 0.5 * v(vdd)[0]
@@ -297,6 +332,74 @@ if supply >= 0
   let failures = failures + 1
 end
 
+* Small inputs after large ones of the other sign
+* The first four segments run again at reltol 1e-3, with currents to 100 pA and steps of at most
+* 40 ps, as the converter testbench fixture sets them for the whole-circuit decks. The second run
+* makes a plot of its own, so the values of the first stay in tran1 and are named with it. Each
+* small input counts from the offset that the first segment found.
+let pass = 0
+let wrong_positive = vector(2)
+let wrong_negative = vector(2)
+while tran1.pass < 2
+  if tran1.pass = 1
+    echo "comparator: simulating the first four segments at reltol 1e-3 with steps of at most 40 ps"
+    option reltol=1e-3 abstol=1e-10
+    tran 0.1n 452n 0 40p
+    rusage time
+  end
+  let top_now = v(topp) - v(topn)
+  let decided = v(outp) - v(outn)
+  let positive = 0
+  let negative = 0
+
+* Read the offset after the search
+  let t_offset = tran1.memory_first + 14 * tran1.period - 0.1n
+  let offset_found = 10
+  meas tran offset_found find top_now at=$&t_offset > /dev/null
+  if offset_found = 10
+    echo "Error: the offset read of the first segment failed"
+    let tran1.failures = tran1.failures + 1
+  end
+
+* Read each decision's input just before its clock edge, and its output 2.5 ns after
+  let index = 2
+  while index < 54
+    let decision = (index % 18) - 2
+    if decision >= 0
+      let t_edge = tran1.pattern_first + index * tran1.period
+      let t_top = t_edge - 0.1n
+      let t_decided = t_edge + 2.5n
+      let d_top = 10
+      let d_out = 10
+      meas tran d_top find top_now at=$&t_top > /dev/null
+      meas tran d_out find decided at=$&t_decided > /dev/null
+      if d_top = 10 or d_out = 10
+        echo "Error: the read of decision $&index of the small-input segments failed"
+        let tran1.failures = tran1.failures + 1
+      end
+      let d_top = d_top - offset_found
+      if d_top * d_out < 0
+        if (decision % 2) = 0
+          echo "Error: the large input $&d_top V of the small-input segments was decided the wrong way"
+          let tran1.failures = tran1.failures + 1
+        else
+          if d_top > 0
+            let positive = max(positive, d_top)
+          else
+            let negative = max(negative, -d_top)
+          end
+        end
+      end
+    end
+    let index = index + 1
+  end
+  echo "comparator: pass $&tran1.pass, offset $&offset_found V, largest small input decided the wrong way $&positive V and -$&negative V"
+  let tran1.wrong_positive[tran1.pass] = positive
+  let tran1.wrong_negative[tran1.pass] = negative
+  let tran1.pass = tran1.pass + 1
+end
+setplot tran1
+
 * Figures
 let tail_0v00_ua = 1e6 * tail_0v00
 let tail_0v50_ua = 1e6 * tail_0v50
@@ -326,6 +429,10 @@ let kick_lsb = kick / lsb
 let recovery_lsb = recovery / lsb
 let release_ns = 1e9 * release
 let supply_ua = -1e6 * supply
+let wrong_positive_mv = 1000 * wrong_positive[0]
+let wrong_negative_mv = 1000 * wrong_negative[0]
+let whole_wrong_positive_mv = 1000 * wrong_positive[1]
+let whole_wrong_negative_mv = 1000 * wrong_negative[1]
 echo "tail_0v00_ua = $&tail_0v00_ua"
 echo "tail_0v50_ua = $&tail_0v50_ua"
 echo "tail_change_pct = $&tail_change_pct"
@@ -354,6 +461,10 @@ echo "kick_lsb = $&kick_lsb"
 echo "recovery_lsb = $&recovery_lsb"
 echo "release_ns = $&release_ns"
 echo "supply_ua = $&supply_ua"
+echo "wrong_positive_mv = $&wrong_positive_mv"
+echo "wrong_negative_mv = $&wrong_negative_mv"
+echo "whole_wrong_positive_mv = $&whole_wrong_positive_mv"
+echo "whole_wrong_negative_mv = $&whole_wrong_negative_mv"
 echo "failed_checks = $&failures"
 .endc
 

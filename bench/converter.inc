@@ -15,12 +15,15 @@
 .option xtrtol=7 reltol=1e-3 method=gear abstol=1e-10
 
 * Largest step
-* The sine and sign decks pass max_step to .tran. With longer steps, gear damps the regeneration of
-* a comparator latch whose input lies within about 0.1 mV of its threshold, and at fast_hot one latch
-* stayed balanced for four comparator clocks, so the conversion missed its code load. Runs that
-* stopped with a time step too small as a latch regenerated also ran through with it. The standby
-* deck holds the comparators off and leaves its step free.
-.param max_step=0.1n
+* The sine and sign decks pass max_step to .tran. Gear follows a balanced comparator latch only with
+* steps shorter than a few tens of picoseconds, since the latch regenerates with a time constant of
+* about 35 ps at fast_hot. With steps of 80 ps and 0.1 ns the small difference between the latch
+* nodes changed sign from step to step, and decisions on inputs of up to 0.7 mV went the wrong way
+* whatever the input's sign. A 70 ps step stopped the comparator bench with a time step too small,
+* and steps of 60 ps and shorter decided every input of 0.05 mV and more correctly. Still longer
+* steps left a latch balanced for several comparator clocks. The comparator bench repeats its first
+* segments at this step. The standby deck holds the comparators off and leaves its step free.
+.param max_step=40p
 
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with

@@ -51,6 +51,12 @@ Preamplifier starved after the supply ramp
 Overload in the comparator bench
    Raising one plate and lowering the other drove the pair's common source up by 0.43 V on its tail current, and two of six samples decided wrongly. Monotonic switching only ever lowers the higher side, so the comparator bench now raises one plate and lowers it again. An overload applied through the bench DAC's integrator also left 0.2 percent of it behind, which read as a recovery error of 0.5 LSB, so the overload is now a pulse.
 
+Small inputs within the offset
+   The first small-input segments of the comparator bench counted each input from zero. Under mismatch the comparator's offset of several millivolts put every small input on one side of the threshold, and the five samples at tt read wrong decisions of 1.22 to 1.36 mV that were only the offset. The bench now searches the offset at the same common mode first and counts each small input from it.
+
+Condition in a bench function
+   The first schedule of the comparator bench's small inputs stopped ngspice while it read the deck, with no such function named for a function that was defined. A function that the failing one called held a condition joined with ``&&``, which ngspice did not accept inside ``.func``, although ``||`` passed. The condition is now written with ``abs``.
+
 Tail headroom of the small pair at slow_cold (open)
    The 2u/0.2u pair needs more source-gate voltage than the 6u pair at the same current, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong or stayed unresolved, so the loads stay at 105 um. The row ``comparator_tail_change`` stays open at slow_cold.
 
@@ -130,13 +136,19 @@ SINAD short of the typical-corner row
    Before the kickback was found, the whole converter at tt gave 54.25 dB with trapezoidal integration and 51.96 dB with gear at reltol 1e-3. After the driver balance it gave 54.02 dB, with misses of up to 1.5 LSB, and further attempts on the first comparator did not remove them. MIM caps of 30 and 60 fF on the drains of the input pair, a tail switch of a quarter the width, caps of 10 and 20 fF from each input to the comparator's reset node, and an input pair of half the width each left the final residues of the last decisions as they were. With the preamplifier the kick left on a top plate is 0.01 to 0.025 LSB, and the whole converter gave 55.02 dB at tt, with codes 481 and 542 1.34 LSB off a fitted sine and the first sample 1.0 LSB off. An ideal 10-bit quantizer gives 60.8 dB on the same samples. The spectrum held its error in the odd harmonics, which with this record means an error that changes sign with the input. The preamplifier pair's gate charge caused the misses near mid-scale, and a 2u/0.2u pair gave 57.68 dB. The dither hold latches caused the first sample's miss (below). With both fixes the whole converter gives 58.87 dB at tt and 55.22 dB at slow_cold.
 
 First sample after the supply ramp
-   The first sample of each sine segment, channel 1's first conversion 75 ns after the supply ramp, missed by 1.0 LSB at tt and slow_cold and read code 0 at fast_hot, for 32.58 dB there. The two causes were different. The SAR logic captured DITHER only while the last decision of the previous conversion was still set, so the first conversion after power-up kept the dither its hold latches had come up with, which was three quarters of an LSB. The capture window is now the first 0.4 ns of tracking, and the SAR logic bench now checks the dither of its first frame, which starts with a track edge as after power-up. At fast_hot the comparator latch of that conversion stayed balanced for four comparator clocks with 0.1 mV at its input, so the conversion ended after its code load and the code latches kept their power-up zeros. A step limit fixed it (below). The fast_hot sine now gives 53.76 dB with every sample converted.
+   The first sample of each sine segment, channel 1's first conversion 75 ns after the supply ramp, missed by 1.0 LSB at tt and slow_cold and read code 0 at fast_hot, for 32.58 dB there. The two causes were different. The SAR logic captured DITHER only while the last decision of the previous conversion was still set, so the first conversion after power-up kept the dither its hold latches had come up with, which was three quarters of an LSB. The capture window is now the first 0.4 ns of tracking, and the SAR logic bench now checks the dither of its first frame, which starts with a track edge as after power-up. At fast_hot the comparator latch of that conversion stayed balanced for four comparator clocks with 0.1 mV at its input, so the conversion ended after its code load and the code latches kept their power-up zeros. A step limit fixed it (below). The fast_hot sine then gave 53.76 dB with every sample converted.
 
 Time step too small in whole-circuit runs
-   With the wider drivers to VREF, the first-cut slow_cold sine run stopped in its second segment at 458 ns and the slow_cold sign runs at 286 ns and 1.06 us, each with a time step too small and its cause unrecorded. With the preamplifier and the self-sequencing logic, runs stopped the same way at 5.8 ns (slow_cold, during the supply ramp), 473 ns (slow_cold) and 760 ns (tt). The deck of the 5.8 ns stop reproduces it in 30 s. In every stop the step had been cut to about 1e-21 s before the run gave up, so Newton failed to converge even where the circuit could hardly move. Fifty Newton iterations a point and a voltage tolerance of 10 uV did not carry the 5.8 ns point through. With a fixed largest step of 5 ps the deck passed 5.8 ns and stopped at 28.1 ns, and there ngspice named the unknown that failed, the branch current of VDDL, which supplies the controller's output buffers. An absolute current tolerance of 100 pA in place of 1 pA carried the 5.8 ns and 473 ns points through, and both slow_cold segments ran to their end. The whole-circuit decks now set it. It is a solver tolerance, 1e-7 of the supply current, and no node shunt or design change was made for it. It was not enough everywhere. The slow_cold and fast_hot sign runs at code - 2 still stopped at 223 ns and 251 ns, while channel 1's latch regenerated with its preamplifier output at 0.34 V. The stop at fast_hot in the first sample (above) shows the mechanism. When a latch's input lies within about 0.1 mV of its threshold, gear takes long steps over the balanced latch and damps its regeneration, which an integrator does once a step is longer than a few of the latch's time constants. The latch then stays balanced until it tips, and Newton fails as it tips. The whole-circuit decks now limit the step to 0.1 ns. Both stopped sign decks then ran to their end, in 23.3 and 26.7 minutes of wall time, and every sine and sign run of the full check ran to its end at every corner, with sine segments of 22.1 to 25.0 processor minutes and sign runs of 26.2 to 28.4.
+   With the wider drivers to VREF, the first-cut slow_cold sine run stopped in its second segment at 458 ns and the slow_cold sign runs at 286 ns and 1.06 us, each with a time step too small and its cause unrecorded. With the preamplifier and the self-sequencing logic, runs stopped the same way at 5.8 ns (slow_cold, during the supply ramp), 473 ns (slow_cold) and 760 ns (tt). The deck of the 5.8 ns stop reproduces it in 30 s. In every stop the step had been cut to about 1e-21 s before the run gave up, so Newton failed to converge even where the circuit could hardly move. Fifty Newton iterations a point and a voltage tolerance of 10 uV did not carry the 5.8 ns point through. With a fixed largest step of 5 ps the deck passed 5.8 ns and stopped at 28.1 ns, and there ngspice named the unknown that failed, the branch current of VDDL, which supplies the controller's output buffers. An absolute current tolerance of 100 pA in place of 1 pA carried the 5.8 ns and 473 ns points through, and both slow_cold segments ran to their end. The whole-circuit decks now set it. It is a solver tolerance, 1e-7 of the supply current, and no node shunt or design change was made for it. It was not enough everywhere. The slow_cold and fast_hot sign runs at code - 2 still stopped at 223 ns and 251 ns, while channel 1's latch regenerated with its preamplifier output at 0.34 V. The stop at fast_hot in the first sample (above) shows the mechanism. When a latch's input lies within about 0.1 mV of its threshold, gear takes long steps over the balanced latch and damps its regeneration, which an integrator does once a step is longer than a few of the latch's time constants. The latch then stays balanced until it tips, and Newton fails as it tips. The whole-circuit decks then limited the step to 0.1 ns, which is now 40 ps (below). Both stopped sign decks then ran to their end, in 23.3 and 26.7 minutes of wall time, and every sine and sign run of the full check ran to its end at every corner, with sine segments of 22.1 to 25.0 processor minutes and sign runs of 26.2 to 28.4.
 
 Controller missing from a co-simulation
    A sine run started in a work tree where the controller had not been compiled ran to its end without it. ngspice only warned that it could not open the compiled controller, so TRIM1 stayed at code 0, about 35 ps from channel 0, and every DOUT word read 0. An earlier rerun of the first-cut segment that had stopped at 458 ns ran to its end in the same way, so it showed nothing about that stop. The command benches now fail a run whose log holds either warning.
 
-Misses at fast_hot (open)
-   With every other fix in, the fast_hot sine gives 53.76 dB against the 54 dB of ``sine_every_corner``. The record misses a fitted sine by up to 1.6 LSB, at codes 664 and 359, and by about 1.0 LSB at codes 820 and 203 and at 49 and 974, each pair mirror images about mid-scale with opposite signs. The off sampling switch leaks up to 16 nA into a top plate near 0 V at 70 C, which over the last 30 ns of a conversion makes about 0.2 LSB, not the whole miss. A rerun of the first segment to 650 ns showed where the misses come from. Channel 1's conversion of code 664 took its seventh decision the wrong way, with -1.07 mV between the top plates and -1.8 mV between the preamplifier outputs, right after a decision the other way, and ended 2.9 mV from balance. The conversion of code 172 went wrong the same way at +0.29 mV. The latch therefore decides as if it had an offset of more than 1 mV at its input there, which the comparator's own bench at fast_hot does not show, and why is not found yet. The row stays open at fast_hot.
+Misses at fast_hot
+   The fast_hot sine gave 53.76 dB against the 54 dB of ``sine_every_corner``, and missed a fitted sine by up to 1.6 LSB at codes that mirror each other about mid-scale. The off sampling switch leaks up to 16 nA into a top plate near 0 V at 70 C, which over the last 30 ns of a conversion makes about 0.2 LSB, not the whole miss. A rerun of the first segment to 650 ns showed channel 1's conversion of code 664 taking its seventh decision the wrong way with -1.07 mV between the top plates and -1.8 mV between the preamplifier outputs, right after a decision the other way, and the conversion of code 172 going wrong the same way at +0.29 mV. The preamplifier had passed the input on with the right sign, so the error lay in the latch or in its simulation.
+
+   The comparator bench now repeats the case in its first four segments. They sample at the common mode of the seventh decision, search the offset there, then move the DAC about it 0.7 ns after each clock edge as the SAR logic does, and follow a large input of about 7.6 mV of one sign with a small one of 0.1 to 1.2 mV of the other. At the bench's own tolerances every small input of either sign is decided correctly at fast_hot, tt and slow_cold, so no memory of the last decision reaches 0.1 mV. At the tolerances of the whole-circuit decks, reltol 1e-3 with steps of up to 0.1 ns, small inputs of up to +0.98 mV and -0.41 mV went the wrong way at fast_hot. A scratch deck of the same case gave wrong decisions of up to 0.7 mV of either sign, and the same ones after a large input of the same sign, so they do not depend on the decision before.
+
+   The saved latch and preamplifier nodes show the mechanism. About 0.35 ns after the clock edge both latch nodes sit near 0.51 V, their difference lies far below the tolerance, and the step grows to its 0.1 ns limit, about three of the latch's 35 ps time constants at fast_hot. Gear's solution of a mode that grows that fast changes sign at every step, and the difference between the preamplifier outputs ran -0.30, +1.08, -2.21 and +3.99 mV over four steps before the latch tipped. The way it tips then depends on where the steps fall, not on the input. The scratch deck went wrong up to 0.5 mV at tt and not at all at slow_cold, where the latch is slower. At fast_hot, steps of at most 60 ps decided every input from 0.05 mV up correctly, 70 ps stopped with a time step too small, and 80 ps went wrong up to 0.7 mV. Reltol 1e-4, as in the block benches, and a charge tolerance of 1e-16 C also decided correctly with 0.1 ns steps, each at about twice the time of that scratch run.
+
+   The whole-circuit decks now limit the step to 40 ps, and the comparator is unchanged. The fast_hot sine gives 57.44 dB, and its two segments took 37.9 and 38.6 processor minutes, where they took about 25 with 0.1 ns steps. The comparator bench's second run of its first four segments, at the whole-circuit tolerances with 40 ps steps, decides every small input correctly at every corner. With 0.1 ns steps the same run takes inputs of up to 0.98 mV the wrong way at fast_hot.
