@@ -58,7 +58,7 @@ Condition in a bench function
    The first schedule of the comparator bench's small inputs stopped ngspice while it read the deck, with no such function named for a function that was defined. A function that the failing one called held a condition joined with ``&&``, which ngspice did not accept inside ``.func``, although ``||`` passed. The condition is now written with ``abs``.
 
 Tail headroom of the small pair at slow_cold (open)
-   The 2u/0.2u pair needs more source-gate voltage than the 6u pair at the same current, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong or stayed unresolved, so the loads stay at 105 um. The row ``comparator_tail_change`` stays open at slow_cold.
+   The 2u/0.2u pair needs more source-gate voltage than the 6u pair at the same current, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong or stayed unresolved, so the loads stay at 105 um. Tails of 0.3 and 0.25 of the bias diode, for 3.1 and 2.6 uA, gave changes of 7.51 and 6.56 percent in the comparator bench at slow_cold and lowered the preamplifier gain there from 2.22 to 1.88 and 1.69, so the tail stays at 0.4. The row ``comparator_tail_change`` stays open at slow_cold.
 
 Core
 ----
