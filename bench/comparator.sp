@@ -334,7 +334,7 @@ end
 
 * Small inputs after large ones of the other sign
 * The first four segments run again at reltol 1e-3, with currents to 100 pA and steps of at most
-* 40 ps, as the converter testbench fixture sets them for the whole-circuit decks. The second run
+* 50 ps, as the converter testbench fixture sets them for the whole-circuit decks. The second run
 * makes a plot of its own, so the values of the first stay in tran1 and are named with it. Each
 * small input counts from the offset that the first segment found.
 let pass = 0
@@ -342,9 +342,9 @@ let wrong_positive = vector(2)
 let wrong_negative = vector(2)
 while tran1.pass < 2
   if tran1.pass = 1
-    echo "comparator: simulating the first four segments at reltol 1e-3 with steps of at most 40 ps"
+    echo "comparator: simulating the first four segments at reltol 1e-3 with steps of at most 50 ps"
     option reltol=1e-3 abstol=1e-10
-    tran 0.1n 452n 0 40p
+    tran 0.1n 452n 0 50p
     rusage time
   end
   let top_now = v(topp) - v(topn)

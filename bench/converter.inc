@@ -21,9 +21,11 @@
 * nodes changed sign from step to step, and decisions on inputs of up to 0.7 mV went the wrong way
 * whatever the input's sign. A 70 ps step stopped the comparator bench with a time step too small,
 * and steps of 60 ps and shorter decided every input of 0.05 mV and more correctly. Still longer
-* steps left a latch balanced for several comparator clocks. The comparator bench repeats its first
-* segments at this step. The standby deck holds the comparators off and leaves its step free.
-.param max_step=40p
+* steps left a latch balanced for several comparator clocks. A 40 ps step costs a whole-circuit run
+* about 55 percent more processor time than 0.1 ns, and 50 ps keeps the runs near their budget. The
+* comparator bench repeats its first segments at this step. The standby deck holds the comparators
+* off and leaves its step free.
+.param max_step=50p
 
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with

@@ -151,7 +151,7 @@ Misses at fast_hot
 
    The saved latch and preamplifier nodes show the mechanism. About 0.35 ns after the clock edge both latch nodes sit near 0.51 V, their difference lies far below the tolerance, and the step grows to its 0.1 ns limit, about three of the latch's 35 ps time constants at fast_hot. Gear's solution of a mode that grows that fast changes sign at every step, and the difference between the preamplifier outputs ran -0.30, +1.08, -2.21 and +3.99 mV over four steps before the latch tipped. The way it tips then depends on where the steps fall, not on the input. The scratch deck went wrong up to 0.5 mV at tt and not at all at slow_cold, where the latch is slower. At fast_hot, steps of at most 60 ps decided every input from 0.05 mV up correctly, 70 ps stopped with a time step too small, and 80 ps went wrong up to 0.7 mV. Reltol 1e-4, as in the block benches, and a charge tolerance of 1e-16 C also decided correctly with 0.1 ns steps, each at about twice the time of that scratch run.
 
-   The whole-circuit decks now limit the step to 40 ps, and the comparator is unchanged. The fast_hot sine gives 57.44 dB, and its two segments took 37.9 and 38.6 processor minutes, where they took about 25 with 0.1 ns steps. The comparator bench's second run of its first four segments, at the whole-circuit tolerances with 40 ps steps, decides every small input correctly at every corner. With 0.1 ns steps the same run takes inputs of up to 0.98 mV the wrong way at fast_hot.
+   The comparator is unchanged. With the step limited to 40 ps the fast_hot sine gave 57.44 dB, and its two segments took 37.9 and 38.6 processor minutes, where they took about 25 with 0.1 ns steps. That is over the 35 minutes planned for a whole-circuit run, so the whole-circuit decks now limit the step to 50 ps, below the 60 ps that decided every input correctly. The comparator bench runs its first four segments a second time at the whole-circuit tolerances with 50 ps steps, and prints the largest small input decided the wrong way. With 40 ps steps that run decided every small input correctly at every corner, and with 0.1 ns steps it took inputs of up to 0.98 mV the wrong way at fast_hot.
 
 Core layout
 -----------
