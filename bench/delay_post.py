@@ -17,6 +17,16 @@ class SweepError(Exception):
     pass
 
 
+def extracted_name(name):
+    """Return a probe of an inner net as the flat extraction names it, v(xcore.xphase.n) as v(xcore.xphase_n)."""
+    if not (name.startswith("v(") and name.endswith(")")):
+        return name
+    parts = name[2:-1].split(".")
+    if len(parts) < 3:
+        return name
+    return "v(" + parts[0] + "." + "_".join(parts[1:]) + ")"
+
+
 def read_waveforms(path, columns):
     """Return (time, {column: values}) from a wrdata file written with one scale and vector names."""
     if not os.path.exists(path):
@@ -26,7 +36,9 @@ def read_waveforms(path, columns):
         rows = handle.readlines()
     if not header or header[0] != "time":
         raise SweepError(f"{path} does not start with a header line naming time and the vectors")
-    missing = [name for name in columns if name not in header]
+    found = {name: next((word for word in (name, extracted_name(name)) if word in header), None)
+             for name in columns}
+    missing = [name for name in columns if found[name] is None]
     if missing:
         raise SweepError(f"{path} lacks the vectors {', '.join(missing)}")
     fields = [row.split() for row in rows if row.strip()]
@@ -41,7 +53,7 @@ def read_waveforms(path, columns):
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise SweepError(f"{path} has time points that do not increase")
-    return time, {name: data[:, header.index(name)] for name in columns}
+    return time, {name: data[:, header.index(found[name])] for name in columns}
 
 
 def crossings(time, values, threshold, falling):

@@ -1,6 +1,7 @@
 """ngspice runs of the command benches"""
 
 import os
+import re
 import subprocess
 
 
@@ -37,6 +38,22 @@ def inline(text, root, supplied=frozenset()):
     return "\n".join(lines)
 
 
+def flatten_probes(text, netlist):
+    """Return deck text whose probes of nets inside a flat extracted cell use the extraction's names.
+
+    An extraction names the net x1/n as x1_n, so v(xcore.xphase.n) becomes v(xcore.xphase_n) where
+    the netlist holds that name, as signoff does for the probes of a deck.
+    """
+    with open(netlist) as handle:
+        words = set(re.findall(r"[\w.]+", handle.read().lower()))
+
+    def flat(match):
+        inner = match.group(2).replace(".", "_")
+        return match.group(1) + inner if inner.lower() in words else match.group(0)
+
+    return re.sub(r"(\bx\w+\.)(x\w+(?:\.\w+)+)", flat, text)
+
+
 def deck_text(template, root, header, netlist, parameters=""):
     """Return a runnable deck: the template's title, the corner, the cells and the template's body."""
     with open(template) as handle:
@@ -44,7 +61,8 @@ def deck_text(template, root, header, netlist, parameters=""):
     lines = [title, f".include {header}", f".include {netlist}"]
     if parameters:
         lines.append(parameters)
-    return "\n".join(lines) + "\n" + inline(body, root, subcircuits(netlist)) + "\n"
+    body = flatten_probes(inline(body, root, subcircuits(netlist)), netlist)
+    return "\n".join(lines) + "\n" + body + "\n"
 
 
 FAILURE_MARKS = ["Error", "aborted", "Unable to open", "mismatched XSPICE/co-simulator"]

@@ -189,3 +189,23 @@ def test_main_fails_without_figures_on_a_bad_file(tmp_path, capsys, monkeypatch)
     with pytest.raises(delay_post.SweepError):
         delay_post.main()
     assert "=" not in capsys.readouterr().out
+
+
+def test_reader_accepts_the_names_of_the_extracted_core(tmp_path):
+    print("the flat extraction names v(xcore.xphase.state_late) as v(xcore.xphase_state_late)")
+    text = open(os.path.join(CASES, "delay_good.txt")).read()
+    flat = text.replace("v(xcore.xphase.state_late)", "v(xcore.xphase_state_late)")
+    flat = flat.replace("v(xcore.xphase.state_late_n)", "v(xcore.xphase_state_late_n)")
+    assert flat != text
+    path = tmp_path / "delay_flat.txt"
+    path.write_text(flat)
+    time, waves = delay_post.read_waveforms(str(path), delay_post.COLUMNS)
+    _, expected = delay_post.read_waveforms(os.path.join(CASES, "delay_good.txt"), delay_post.COLUMNS)
+    for name in delay_post.COLUMNS:
+        assert np.array_equal(waves[name], expected[name])
+
+
+def test_extracted_name_flattens_only_inner_nets():
+    assert delay_post.extracted_name("v(xcore.xphase.state_late)") == "v(xcore.xphase_state_late)"
+    assert delay_post.extracted_name("v(xcore.trk0)") == "v(xcore.trk0)"
+    assert delay_post.extracted_name("v(trkd1)") == "v(trkd1)"
