@@ -105,5 +105,5 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
    * - R8
      - Five mismatch samples at slow_cold gave a largest trim step of 4.33 ps against 3 ps.
      - Major
-     - Not fixed yet. The bank switches are to be resized.
-     - The trim_step row, which stands in ``signoff/pending``.
+     - The unit gates are four times minimum with minimum dummies, and the starving mirror has 132 fingers. Fifteen mismatch samples give a largest step of 2.76 ps.
+     - The trim_step row, met at every corner and sample on the schematic.

@@ -58,16 +58,16 @@ Core
 ----
 
 Carry steps of the delay line
-   With gates of one size on every bank, the carry from code 15 to code 16 gave a step of 3.9 ps, because the switch gates added load in proportion to their number rather than to the bank's caps. Each bank's switch now scales with its number of units, and every bank carries dummy gates so that the gate load seen by the line does not change with the code.
+   With gates of one size on every bank, the carry from code 15 to code 16 gave a step of 3.9 ps, because the switch gates added load in proportion to their number rather than to the bank's caps. Each bank's switch now scales with its number of units, and every bank carries dummy gates so that the gate load seen by the line does not change with the code. Since the unit gates were widened (below), the dummies are smaller than the gates, and each step carries the difference of their channels, which is the same for every unit.
 
 Starving mirror in triode
-   The switch in series with the starving mirror took too much of the drain voltage, and the mirror left saturation before the ramp reached the trip point. The switch is now 8 um wide and leaves the mirror about 0.35 V at the trip point.
+   The switch in series with the starving mirror took too much of the drain voltage, and the mirror left saturation before the ramp reached the trip point. The switch was made 8 um wide for the 48-finger mirror and now scales with the mirror, 22 um for 132 fingers, which leaves the mirror about 0.35 V at the trip point.
 
 Insertion delay
    The first line, with an inverter and a NAND in front of the starved stage, had 0.52 ns of insertion delay at tt. Track gates of NOR3 cells that take CLKS straight in cut it to 0.38 ns at slow_cold and 0.28 ns at tt.
 
 Bias stall at slow_cold
-   After power-down release the mirror gates stalled below their final level at slow_cold, because both halves of the pass gate sit near threshold at mid-rail there. The pass gate is now wide, and a 100 fF cap on the diode node recharges the mirror gates at wake-up. Wakeup settles in about 90 ns at every corner.
+   After power-down release the mirror gates stalled below their final level at slow_cold, because both halves of the pass gate sit near threshold at mid-rail there. The pass gate is now wide, and a 100 fF cap on the diode node recharges the mirror gates at wake-up. Wakeup settled in about 90 ns at every corner with the 48-finger starving mirrors, and takes 190 ns at slow_cold with the 132-finger mirrors of the unit gate fix (below).
 
 Trim changes during an edge
    A trim code that changed within the line's edge gave a pulse of the wrong width. The delay bench and the controller move the trim 1 ns after the CLKS edge, while both track signals are steady.
@@ -75,8 +75,42 @@ Trim changes during an edge
 Floating nodes in the core bench
    The unit caps between switched banks float when a bank is off, and the core bench found no operating point. The delay and wakeup benches add a 1 Gohm shunt on every node (``rshunt``), and run at trtol 3 so that the edges of the line are placed to within a fraction of a picosecond.
 
-Unit gate mismatch (open)
-   With five mismatch samples at slow_cold the largest step reached 4.33 ps (sample 5) against 3 ps at the first cut, with three of the five samples over. With the preamplifier bias added to the core's bias block, the fifteen samples of the last full run give 2.11 to 3.36 ps, with three over (largest at slow_cold sample 4). The bank switches are minimum-length NMOS whose threshold mismatch moves the charge each unit adds. The row ``trim_step`` stays open until the switches are resized.
+Unit gate mismatch
+   At slow_cold the ramp trips the sharpening inverter near 0.54 V, where both halves of a unit gate sit near threshold. With minimum unit gates, 0.2/0.13 um NMOS and 0.4/0.13 um PMOS, runs of one delay line with the bias block showed every plate still about 270 mV above the ramp at the trip point, so the gate's resistance decided how much of each unit's charge arrived in time. The NMOS threshold, whose sigma is 24 mV at that area, then moved each unit's step by about 6 percent. A 30 mV shift of one unit's NMOS moved its step by 0.14 ps, against 0.02 ps for the same shift on its dummy, and the caps' own mismatch of 0.9 percent a unit is too small to matter. The unit errors add up where many units change at once, most of all from code 15 to code 16.
+
+   Wider gates lower both the resistance and the threshold sigma, but with dummies of the same size they also load the ramp node twice over. In runs of one line, gates and dummies of twice the width kept about 70 percent of the carry error, and three times the width put the insertion delay near 0.5 ns at slow_cold. The unit gates are therefore four times minimum, 0.8/0.13 um NMOS and 1.6/0.13 um PMOS, and the dummies stay at minimum. Each step then carries the gate's channel as well as the unit cap, which nearly triples it at the same current, so the starving mirror and its series switch are wider to bring the step back near the plan. The table gives the largest step of each corner's five mismatch samples, and the sample that holds it.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 8 32 20 20 20
+
+      * - Attempt
+        - Change
+        - slow_cold
+        - tt
+        - fast_hot
+      * - 1
+        - First cut, minimum unit gates and dummies, 48-finger mirror
+        - 4.33 ps at sample 5, three of five over
+        - not run
+        - not run
+      * - 2
+        - Preamplifier bias added to the bias block, unit gates unchanged
+        - 3.36 ps at sample 4, the largest of all fifteen samples, which gave 2.11 to 3.36 ps with three over
+        - not recorded by corner
+        - not recorded by corner
+      * - 3
+        - Unit gates four times minimum, dummies at minimum, 120-finger mirror, 20 um switch
+        - 3.09 ps at sample 1, two of five over, smallest range 36.40 ps
+        - not run, stopped for attempt 4
+        - 2.33 ps at sample 1 over samples 1 to 4, smallest range 29.87 ps
+      * - 4
+        - As attempt 3 with a 132-finger mirror and a 22 um switch
+        - 2.76 ps at sample 5, none over, smallest range 33.12 ps
+        - 2.42 ps at sample 3, none over, smallest range 29.54 ps
+        - 2.14 ps at sample 1, none over, smallest range 27.11 ps
+
+   The wider unit gates with minimum dummies, and the 132-finger mirror with its 22 um switch, fixed the row. Over the fifteen samples of attempt 4 the largest step is 2.76 ps at slow_cold sample 5, the smallest step 1.66 ps at fast_hot sample 5 and the smallest range 27.11 ps at fast_hot sample 2. The insertion delay is at most 0.394 ns at slow_cold, 0.280 ns at tt and 0.219 ns at fast_hot. The wider mirrors put 2.75 times the gate on VBN, and wake-up at slow_cold now takes 190 ns in place of 90 ns.
 
 SAR logic and controller
 ------------------------
