@@ -6,14 +6,19 @@ import sys
 import klayout.db as db
 
 # Trim unit devices of the delay line, (w, l) of one device or of one driver copy
-UNIT_NMOS = (0.2, 0.13)
-UNIT_PMOS = (0.4, 0.13)
+UNIT_NMOS = (0.8, 0.13)
+UNIT_PMOS = (1.6, 0.13)
+DUMMY_NMOS = (0.2, 0.13)
+DUMMY_PMOS = (0.4, 0.13)
 DRIVER_NMOS = (0.3, 0.13)
 DRIVER_PMOS = (0.6, 0.13)
+
+# Switch in series with each line's starving mirror, (w, l, fingers)
+SWITCH_NMOS = (22.0, 0.13, 11)
 UNIT_CAP = (1.14, 1.145)
 
 # Starving mirror order, left to right: A is line 0, B is line 1, d the bias diode, m its copy
-MIRROR_ORDER = "ABABABABABABABABABABABAB" + "dm" + "BABABABABABABABABABABABA"
+MIRROR_ORDER = "AB" * 33 + "dm" + "BA" * 33
 
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 OUTPUT = "build/layout/core.gds"
@@ -211,17 +216,17 @@ def delay_line(layout):
 
     # Starved stage
     gate_x = drive_x + 0.7
-    nswitch = Device(sheet, "nmos", gate_x + 0.5, 8.0, 0.13, 4)
+    nswitch = Device(sheet, "nmos", gate_x + 0.5, SWITCH_NMOS[0], SWITCH_NMOS[1], SWITCH_NMOS[2])
     pcharge = Device(sheet, "pmos", gate_x + 0.5, 1.0, 0.13, 1)
     nswitch.gate(gate_x, GATE_Y)
     pcharge.gate(gate_x, GATE_Y)
     sheet.via(1, gate_x, GATE_Y)
     sheet.wire(2, [(drive_x, GATE_Y), (gate_x, GATE_Y)])
     tail_y = nswitch.activ.bottom + 0.4
-    nswitch.bar([0, 2, 4], tail_y)
+    nswitch.bar(list(range(0, SWITCH_NMOS[2] + 1, 2)), tail_y)
     sheet.wire(2, [(nswitch.x(0), tail_y), (nswitch.x(0), PIN_Y)])
     pins["tail"] = nswitch.x(0)
-    nswitch.bar([1, 3], NMOS_BAR)
+    nswitch.bar(list(range(1, SWITCH_NMOS[2] + 1, 2)), NMOS_BAR)
     pcharge.to_rail([0], vdd_rail[0])
     pcharge.bar([1], PMOS_BAR)
     sheet.via(2, nswitch.x(1), NMOS_BAR)
@@ -301,8 +306,8 @@ def trim_unit(sheet, x, bank, tracks, vdd_rail):
     # Place the dummy gates so that their far strips line up with the spare column
     reach = [device.x(1) - device.activ.left for device in (ngate, pgate)]
     spare_x = max(deselect_x + 0.51, ngate.activ.right + 0.35 + reach[0], pgate.activ.right + 0.35 + reach[1])
-    ndummy = Device(sheet, "nmos", spare_x - reach[0], *UNIT_NMOS)
-    pdummy = Device(sheet, "pmos", spare_x - reach[1], *UNIT_PMOS)
+    ndummy = Device(sheet, "nmos", spare_x - reach[0], *DUMMY_NMOS)
+    pdummy = Device(sheet, "pmos", spare_x - reach[1], *DUMMY_PMOS)
 
     # Gate contacts
     for device, gate_y in ((ngate, NMOS_GATE_Y), (pgate, PMOS_GATE_Y), (ndummy, NMOS_GATE_Y), (pdummy, PMOS_GATE_Y)):
@@ -544,7 +549,7 @@ def mirror_row(core):
     while cx < x2 - 0.3:
         core.box(CONT, cx - 0.08, middle - 0.08, cx + 0.08, middle + 0.08)
         cx += 0.5
-    for sx in (x1 + 0.4, x2 - 0.4):
+    for sx in (x1 + 1.4, x2 - 1.4):
         core.via(1, sx, middle)
         core.wire(2, [(sx, middle), (sx, TRACKS["VSS"])])
         core.via(2, sx, TRACKS["VSS"])
@@ -713,16 +718,16 @@ def core_layout():
     core.wire(2, [(0.0, pd_y), (0.0, TRACKS["PD"])])
     core.via(2, 0.0, pd_y)
     core.via(2, 0.0, TRACKS["PD"])
-    pd_x = -mirror_half - 3.2
+    pd_x = min(-mirror_half, pin(0, "VSS"), pin(0, "VDD")) - 1.0
     core.wire(3, [(0.0, TRACKS["PD"]), (pd_x, TRACKS["PD"])])
     core.via(2, pd_x, TRACKS["PD"])
     core.wire(2, [(pd_x, TRACKS["PD"]), (pd_x, BIAS_TRACKS["PD"])])
     core.via(2, pd_x, BIAS_TRACKS["PD"])
     core.wire(3, [(pd_x, BIAS_TRACKS["PD"]), (bias_x, BIAS_TRACKS["PD"])])
 
-    # Bias block supplies, outside the mirror row
-    for net, rail, stub in (("VSS", VSS_RAIL, 2.0), ("VDD", bias_rail, 2.6)):
-        x = -mirror_half - stub
+    # Bias block supplies, on the drops of line 0's own supplies
+    for net, rail in (("VSS", VSS_RAIL), ("VDD", bias_rail)):
+        x = pin(0, net)
         middle = BIAS_Y + sum(rail) / 2
         core.box(METAL[1], x - 0.2, BIAS_Y + rail[0], bias_x + 0.1, BIAS_Y + rail[1])
         core.via(1, x, middle)

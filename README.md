@@ -50,6 +50,41 @@ The sign bench finds code 16 as the correct code at every corner, with skews of 
 
 ![Spectrum of the 32-sample record at tt](doc/sine_spectrum.png)
 
+## Crossed corners
+
+The locked corners pair slow devices with cold and low supply, and fast devices with hot and high supply. `make crossed` runs the short bench of each block once more, with nominal devices, at seven corners that cross them. It runs outside CI, and its corners are defined in `signoff/crossed.toml`.
+
+| Corner | Devices | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_low_hot | ss | 1.08 V | 70 C | typical |
+| ff_low_hot | ff | 1.08 V | 70 C | typical |
+| ff_high_cold | ff | 1.32 V | 0 C | typical |
+| ss_fast_passives | ss | 1.08 V | 0 C | bcs |
+| ff_slow_passives | ff | 1.32 V | 70 C | wcs |
+| sf | sf | 1.2 V | 27 C | typical |
+| fs | fs | 1.2 V | 27 C | typical |
+
+The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again on the extracted core. Together they took about 200 processor minutes.
+
+| Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_fast_passives | ff_slow_passives | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| bootstrap_on_resistance | at most 150 ohm | 106.6 | 84.7 | 53.3 | 107.2 | 58.2 | 73.2 | 67.4 |
+| bootstrap_stress margin | at least 0 mV | 12.1 | 6.4 | 6.8 | 5.5 | 1.5 | 11.0 | 19.2 |
+| cdac_msb_weight | within 0.5 LSB | -0.10 | 0.12 | 0.05 | -0.05 | 0.12 | 0.04 | 0.04 |
+| cdac_settling | at most 5 ns | 1.08 | 1.19 | 0.41 | 0.73 | 0.86 | 0.84 | 1.12 |
+| comparator_tail_change | at most 5 % | **5.45** | 2.29 | 1.69 | **9.23** | 1.29 | 2.07 | 2.40 |
+| comparator_resolve | at most 1.5 ns | 1.08 | 0.71 | 0.46 | 1.11 | 0.49 | 0.67 | 0.69 |
+| comparator_kick | at most 0.25 LSB | 0.005 | 0.006 | 0.001 | 0.003 | 0.005 | 0.003 | 0.003 |
+| sar_logic_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| wakeup | at most 300 ns | 90.4 | 90.3 | 90.3 | 90.4 | 90.3 | 90.3 | 90.3 |
+| trim range, smaller side | at least 25 ps | 34.1 | 31.5 | 38.2, extracted | 31.4 | 38.2 | 32.3 | 36.3 |
+| trim step, largest | at most 3 ps | 2.52 | 2.32 | **3.46**, extracted | 2.25 | 2.62 | 2.34 | 2.57 |
+| trim step, smallest | at least 0.1 ps | 1.95 | 1.68 | 2.45, extracted | 1.69 | 2.31 | 1.84 | 2.05 |
+| insertion delay | at most 0.5 ns | 0.378 | 0.276 | 0.273, extracted | 0.375 | 0.240 | 0.284 | 0.288 |
+| powerdown_current at 70 C | at most 2 uA | 0.21 | 0.83 | 1.15 | 0.25 | 1.14 | 1.16 | 0.72 |
+
+Three figures miss. The preamplifier tail loses 5.45 and 9.23 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core's largest trim step at ff_high_cold is 3.46 ps, at the carry from code 15 to code 16, where its neighbours are 2.5 to 2.9 ps. The delay bench of the schematic at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while the same bench of the extracted core ran to its end. These cases stand in `signoff/pending`.
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its d_cosim code model, Icarus Verilog and Python 3 with pip. The project's sign-off command `signoff` must be on the path. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
