@@ -100,10 +100,10 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
    * - R7
      - The slow_cold whole-circuit runs stopped with a time step too small, so sine_every_corner and sign_decision had no slow_cold figure.
      - Major
-     - The whole-circuit decks give currents an absolute tolerance of 100 pA and limit the step to 0.1 ns. Longer steps let gear damp the regeneration of a latch whose input lies within about 0.1 mV of its threshold, which stopped runs and at fast_hot held a conversion past its code load.
-     - The sine_every_corner and sign_decision rows, whose runs now end at every corner. sign_decision is met at every corner (1.75 to 2.25 LSB).
+     - The whole-circuit decks give currents an absolute tolerance of 100 pA and limit the step to 50 ps. Longer steps let gear damp the regeneration of a latch whose input lies within about 0.1 mV of its threshold, which stopped runs and at fast_hot held a conversion past its code load. Steps of 80 ps and 0.1 ns, about three of the latch's time constants at fast_hot, also let the latch tip the wrong way on inputs of up to 1 mV.
+     - The sine_every_corner and sign_decision rows, whose runs now end at every corner, and the comparator bench, which repeats its small-input decisions at the whole-circuit tolerances and prints the largest input decided the wrong way.
    * - R8
      - Five mismatch samples at slow_cold gave a largest trim step of 4.33 ps against 3 ps.
      - Major
      - The unit gates are four times minimum with minimum dummies, and the starving mirror has 132 fingers. Fifteen mismatch samples give a largest step of 2.76 ps.
-     - The trim_step row, met at every corner and sample on the schematic.
+     - The trim_step row, met at every corner and sample on the schematic, and at slow_cold and fast_hot with five samples each on the extracted core (at most 2.76 ps). On the extraction the steps are smaller, and trim_range stands in ``signoff/pending`` at fast_hot (20.20 to 22.63 ps against 25 ps).

@@ -187,8 +187,23 @@ Misses at fast_hot
 
    The comparator is unchanged. With the step limited to 40 ps the fast_hot sine gave 57.44 dB, and its two segments took 37.9 and 38.6 processor minutes, where they took about 25 with 0.1 ns steps. That is over the 35 minutes planned for a whole-circuit run, so the whole-circuit decks now limit the step to 50 ps, below the 60 ps that decided every input correctly. The comparator bench runs its first four segments a second time at the whole-circuit tolerances with 50 ps steps, and prints the largest small input decided the wrong way. With 40 ps steps that run decided every small input correctly at every corner, and with 0.1 ns steps it took inputs of up to 0.98 mV the wrong way at fast_hot.
 
+Crossed corners
+---------------
+
+Tail headroom at the slow crossed corners (open)
+   ``make crossed`` found the preamplifier tail losing 5.45 percent of its current at ss_low_hot and 9.23 percent at ss_fast_passives, against the 5 percent of ``comparator_tail_change``. Both corners run slow devices at 1.08 V, and the cause is the one at slow_cold (above). The case stands in ``signoff/pending``.
+
+Time step too small at the bias diode
+   The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier and the present delay line, so the cause was not searched further.
+
+Trim range of the extracted core at ff_high_cold (open)
+   On the extracted core with the present delay line, the delay bench at ff_high_cold gives a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The extraction gives steps about 13 percent smaller than the schematic at slow_cold, where the five samples give 28.48 to 31.51 ps, and why is not found yet. The case stands in ``signoff/pending``.
+
 Core layout
 -----------
+
+Trim steps of the extracted core (open)
+   With the resized delay line, the delay bench of the extracted core gives steps about 13 percent smaller than the schematic at slow_cold and about a quarter smaller at fast_hot. Five mismatch samples at slow_cold give ranges of 28.48 to 31.51 ps and largest steps of 2.41 to 2.76 ps, against 33.12 to 36.78 ps and 2.31 to 2.76 ps on the schematic. At fast_hot they give ranges of 20.20 to 22.63 ps against the 25 ps of ``trim_range``, with largest steps of 1.65 to 1.81 ps. The extraction is C only, so it adds wiring capacitance and no resistance, and a unit's step should not shrink with it, so the cause is not found yet. A smaller starving current alone cannot mend it, since the slow_cold steps would then pass 3 ps. The row ``trim_range`` stands in ``signoff/pending`` at fast_hot.
 
 Ideal wire loads in the core netlist
    The core netlist carried estimated wire loads of 5 to 20 fF as ideal capacitors, and the layout's LVS refused them as elements that cannot be drawn. Written as the kit's ``cparasitic`` they were refused the same way. The estimates are gone from the core netlist, since the extracted core now carries its own wiring.

@@ -64,7 +64,7 @@ The locked corners pair slow devices with cold and low supply, and fast devices 
 | sf | sf | 1.2 V | 27 C | typical |
 | fs | fs | 1.2 V | 27 C | typical |
 
-The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again on the extracted core. Together they took about 200 processor minutes.
+The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again on the extracted core with the present delay line, whose unit gates and starving mirror were resized after the other runs. Together they took about 200 processor minutes.
 
 | Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_fast_passives | ff_slow_passives | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -77,13 +77,13 @@ The table below comes from two `signoff sim signoff/crossed.toml` runs of the sc
 | comparator_kick | at most 0.25 LSB | 0.005 | 0.006 | 0.001 | 0.003 | 0.005 | 0.003 | 0.003 |
 | sar_logic_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | wakeup | at most 300 ns | 90.4 | 90.3 | 90.3 | 90.4 | 90.3 | 90.3 | 90.3 |
-| trim range, smaller side | at least 25 ps | 34.1 | 31.5 | 38.2, extracted | 31.4 | 38.2 | 32.3 | 36.3 |
-| trim step, largest | at most 3 ps | 2.52 | 2.32 | **3.46**, extracted | 2.25 | 2.62 | 2.34 | 2.57 |
-| trim step, smallest | at least 0.1 ps | 1.95 | 1.68 | 2.45, extracted | 1.69 | 2.31 | 1.84 | 2.05 |
-| insertion delay | at most 0.5 ns | 0.378 | 0.276 | 0.273, extracted | 0.375 | 0.240 | 0.284 | 0.288 |
+| trim range, smaller side | at least 25 ps | 34.1 | 31.5 | **22.5**, extracted | 31.4 | 38.2 | 32.3 | 36.3 |
+| trim step, largest | at most 3 ps | 2.52 | 2.32 | 2.12, extracted | 2.25 | 2.62 | 2.34 | 2.57 |
+| trim step, smallest | at least 0.1 ps | 1.95 | 1.68 | 1.17, extracted | 1.69 | 2.31 | 1.84 | 2.05 |
+| insertion delay | at most 0.5 ns | 0.378 | 0.276 | 0.213, extracted | 0.375 | 0.240 | 0.284 | 0.288 |
 | powerdown_current at 70 C | at most 2 uA | 0.21 | 0.83 | 1.15 | 0.25 | 1.14 | 1.16 | 0.72 |
 
-Three figures miss. The preamplifier tail loses 5.45 and 9.23 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core's largest trim step at ff_high_cold is 3.46 ps, at the carry from code 15 to code 16, where its neighbours are 2.5 to 2.9 ps. The delay bench of the schematic at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while the same bench of the extracted core ran to its end. These cases stand in `signoff/pending`.
+Three figures miss. The preamplifier tail loses 5.45 and 9.23 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core with the present delay line gives a trim range of 22.5 ps at ff_high_cold, where the earlier line with minimum unit gates gave 38.2 ps on its extraction but a largest step of 3.46 ps. The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while both extracted runs ran to their end. These cases stand in `signoff/pending`.
 
 ## Getting started
 
@@ -106,7 +106,7 @@ make test
 
 ## Core layout
 
-The core is drawn by `layout/core.py` from the kit's PCells and standard cells, with hand-placed straight wires. The phase generator's cells sit in one row on the axis, and the two delay lines lie either side of it as mirror images, each with its input at the inner end and TRKD leaving at the outer end. Both TRKD wires therefore have the same length. Each line holds its 31 trim units in one row in the order of their banks, bank 4 at every other place and bank 0 at the centre, with a dummy unit at each end and a row of unit caps on one grounded Metal5 sheet above them. Under the channel of tracks, the starving mirrors of both lines share one row of 48 finger pairs with the bias diode and its copy at the centre and a dummy pair at each end, and the bias block lies below them.
+The core is drawn by `layout/core.py` from the kit's PCells and standard cells, with hand-placed straight wires. The phase generator's cells sit in one row on the axis, and the two delay lines lie either side of it as mirror images, each with its input at the inner end and TRKD leaving at the outer end. Both TRKD wires therefore have the same length. Each line holds its 31 trim units in one row in the order of their banks, bank 4 at every other place and bank 0 at the centre, with a dummy unit at each end and a row of unit caps on one grounded Metal5 sheet above them. Under the channel of tracks, the starving mirrors of both lines share one row of 132 finger pairs with the bias diode and its copy at the centre and a dummy pair at each end, and the bias block lies below them.
 
 ![Layout of the core](doc/core_layout.png)
 
@@ -124,12 +124,12 @@ signoff run signoff/core.toml
 |---|---|
 | DRC, kit deck | no errors |
 | LVS | matched |
-| extraction | C only, 1,308 fF of wiring |
-| area | 420.0 by 38.4 um, 16,130 um² |
-| core_skew, at code 16 on both lines, -1 to 1 ps | -0.2 ps at tt, 0.1 ps at slow_cold, -0.1 ps at fast_hot |
-| planted fault, one mirror pair given to the wrong line | caught, 14.4 to 17.6 ps |
+| extraction | C only, 1,514 fF of wiring |
+| area | 427.1 by 38.4 um, 16,404 um² |
+| core_skew, at code 16 on both lines, -1 to 1 ps | 0.1 ps at tt, 0.1 ps at slow_cold, 0.2 ps at fast_hot |
+| planted fault, one mirror pair given to the wrong line | caught, 2.4 to 3.1 ps |
 
-The extracted lines take 361.5 ps from the CLKS edge to the TRKD edge at tt, against 282.4 ps on the schematic. The most loaded wires are the bank select lines and the ramp, 33 to 87 fF each. The wakeup bench of `signoff/wilca.toml` now simulates the extraction, and at tt it gives 190.4 ns against 90.3 ns on the schematic, within the 300 ns of the row. The first frame after the release misses its settled skew by 2.6 ps against the 2 ps allowed, where the schematic's first frame was within it, so the figure moves on by one frame of 100 ns. The delay bench and the other corners have not been run on the extraction yet.
+The delay, wakeup, sine and sign benches of `signoff/wilca.toml` simulate the extracted core, and the sign bench's short core runs do so too. Runs of the delay bench with five mismatch samples on the extraction give ranges of 28.48 to 31.51 ps and largest steps of 2.41 to 2.76 ps at slow_cold, and ranges of 20.20 to 22.63 ps with largest steps of 1.65 to 1.81 ps at fast_hot, where `trim_range` asks for 25 ps. The extraction's steps are about 13 percent smaller than the schematic's at slow_cold and a quarter smaller at fast_hot, for a reason not found yet. The insertion delay on the extraction is at most 0.430 ns at slow_cold and 0.217 ns at fast_hot, and the wakeup bench gives 190.5 ns at slow_cold, where the larger starving mirrors put 2.75 times the gate on VBN.
 
 | Port | Layer | Place |
 |---|---|---|
