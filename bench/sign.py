@@ -77,7 +77,8 @@ def read_samples(path, vdd):
         raise SignError(f"{path} holds a line that is not numeric") from None
     if data.ndim != 2 or data.shape[1] != len(COLUMNS):
         raise SignError(f"{path} does not hold {len(COLUMNS)} columns on every line")
-    if np.any(data < 0) or np.any(data[:, 1] > 1023):
+    # Levels may settle a few nanovolts below 0 V, so only the -1 sentinel marks a failed measure
+    if np.any(data < -0.5) or np.any(data[:, 1] > 1023):
         raise SignError(f"{path} holds a failed measure or a code out of range")
     if np.any(data[:, 0] != np.arange(len(data))):
         raise SignError(f"{path} does not list the edges in order from 0")

@@ -178,6 +178,9 @@ Time step too small in whole-circuit runs
 Controller missing from a co-simulation
    A sine run started in a work tree where the controller had not been compiled ran to its end without it. ngspice only warned that it could not open the compiled controller, so TRIM1 stayed at code 0, about 35 ps from channel 0, and every DOUT word read 0. An earlier rerun of the first-cut segment that had stopped at 458 ns ran to its end in the same way, so it showed nothing about that stop. The command benches now fail a run whose log holds either warning.
 
+Sign record rejected for a level below 0 V
+   In a CI run on the extracted core, the slow_cold sign bench rejected its record as holding a failed measure, because one trim level read -2.5 nV. The bench's failed measures leave a sentinel of -1, so the record check now rejects values below -0.5 and reads levels a few nanovolts below 0 V as low.
+
 Misses at fast_hot
    The fast_hot sine gave 53.76 dB against the 54 dB of ``sine_every_corner``, and missed a fitted sine by up to 1.6 LSB at codes that mirror each other about mid-scale. The off sampling switch leaks up to 16 nA into a top plate near 0 V at 70 C, which over the last 30 ns of a conversion makes about 0.2 LSB, not the whole miss. A rerun of the first segment to 650 ns showed channel 1's conversion of code 664 taking its seventh decision the wrong way with -1.07 mV between the top plates and -1.8 mV between the preamplifier outputs, right after a decision the other way, and the conversion of code 172 going wrong the same way at +0.29 mV. The preamplifier had passed the input on with the right sign, so the error lay in the latch or in its simulation.
 

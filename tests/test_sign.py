@@ -125,3 +125,16 @@ def test_next_codes_reject_a_falling_line():
     print("skew falling with the code")
     with pytest.raises(sign.SignError, match="falls with the code"):
         sign.next_codes([15, 16, 17], [2.2, 0.0, -2.2])
+
+
+def test_levels_a_few_nanovolts_below_zero_are_read(tmp_path):
+    print("a low level of -2.5 nV is a logic 0, not the -1 sentinel of a failed measure")
+    text = open(os.path.join(CASES, "sign_samples_good.txt")).read().splitlines()
+    words = text[1].split()
+    words[-1] = "-2.49516E-09"
+    text[1] = " ".join(words)
+    path = tmp_path / "sign_samples_low.txt"
+    path.write_text("\n".join(text) + "\n")
+    table = sign.read_samples(str(path), 1.2)
+    reference = samples("sign_samples_good.txt")
+    assert len(table) == len(reference)

@@ -2,7 +2,7 @@
 
 WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
 
-Every block is built on transistors at the schematic level, and the whole converter converts a sine with its controller in co-simulation. The comparator has a static preamplifier ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The whole converter gives 58.9 dB at tt against the 57 dB of the typical-corner row, and 53.8 dB at fast_hot, just short of the 54 dB every corner needs. The core is drawn, DRC clean and LVS matched, and its delay and wakeup benches simulate its extraction. The behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
+Every block is built on transistors, and the whole converter converts a sine with its controller in co-simulation. The comparator has a static preamplifier ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The core (bias, phase generator and both delay lines) is drawn by a KLayout script, DRC clean and LVS matched, and the delay, wakeup, sine and sign benches simulate its extraction. The behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
 
 ## Block diagram
 
