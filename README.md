@@ -20,18 +20,18 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Every figure below comes from the schematic netlists, with nominal devices unless the row says mismatch, in one `signoff run signoff/wilca.toml` of this configuration on the 8-core build machine. The CI run on a clean clone repeats the same simulations. The whole-circuit figures are from gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 0.1 ns. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run of the present configuration on a clean clone, on the extracted core with a largest step of 50 ps, and the trim and wakeup rows from `signoff sim` runs of the extracted core at slow_cold and fast_hot. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| sine_typical, SINAD at 9.375 MHz, -1 dBFS | at least 57 dB | 58.87 dB | | | met |
-| sine_every_corner | at least 54 dB | 58.87 dB | 55.22 dB | 53.76 dB | not met at fast_hot |
+| sine_typical, SINAD at 9.375 MHz, -1 dBFS, extracted core | at least 57 dB | 57.40 dB | | | met |
+| sine_every_corner, extracted core | at least 54 dB | 57.40 dB | 54.75 dB | 54.68 dB | met |
 | active_power (VDD 144.1, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 163.2 uW | 133.1 uW | 205.1 uW | met at tt, controller not included |
 | sign_decision, margin (D at code - 2 and + 2: 2.25 and -2.50 LSB at tt) | at least 0.25 LSB | 2.25 LSB | 1.75 LSB | 2.00 LSB | met |
-| trim_range, five mismatch samples a corner | at least 25 ps | | | 30.8 ps, smallest | met |
-| trim_step, five mismatch samples a corner | at most 3 ps | | 3.36 ps, largest | | not met, three of fifteen over |
-| trim_monotonic, five mismatch samples a corner | at least 0.1 ps | | 1.45 ps, smallest | | met |
-| wakeup | at most 300 ns | 90.3 ns | 90.4 ns | 90.3 ns | met |
+| trim_range, five mismatch samples a corner, extracted core | at least 25 ps | not run | 28.48 ps, smallest | 20.20 ps, smallest | not met at fast_hot |
+| trim_step, five mismatch samples a corner, extracted core | at most 3 ps | not run | 2.76 ps, largest | 1.81 ps, largest | met where run |
+| trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | not run | 1.35 ps, smallest | 1.18 ps, smallest | met where run |
+| wakeup, extracted core | at most 300 ns | not run | 190.5 ns | not run | met where run |
 | powerdown_current at 70 C (stretch) | at most 2 uA | 1.20 uA | 0.17 uA | 1.17 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
