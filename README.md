@@ -28,10 +28,10 @@ Most figures below come from the schematic netlists, with nominal devices unless
 | sine_every_corner, extracted core | at least 54 dB | 57.40 dB | 54.75 dB | 54.68 dB | met |
 | active_power (VDD 144.1, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 163.2 uW | 133.1 uW | 205.1 uW | met at tt, controller not included |
 | sign_decision, margin (D at code - 2 and + 2: 2.25 and -2.50 LSB at tt) | at least 0.25 LSB | 2.25 LSB | 1.75 LSB | 2.00 LSB | met |
-| trim_range, five mismatch samples a corner, extracted core | at least 25 ps | not run | 28.48 ps, smallest | 20.20 ps, smallest | not met at fast_hot |
-| trim_step, five mismatch samples a corner, extracted core | at most 3 ps | not run | 2.76 ps, largest | 1.81 ps, largest | met where run |
+| trim_range, five mismatch samples a corner, extracted core | at least 25 ps | 23.79 ps, smallest | 28.48 ps, smallest | 20.20 ps, smallest | not met at tt and fast_hot |
+| trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.50 ps, largest | 2.76 ps, largest | 1.81 ps, largest | met |
 | trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | not run | 1.35 ps, smallest | 1.18 ps, smallest | met where run |
-| wakeup, extracted core | at most 300 ns | not run | 190.5 ns | not run | met where run |
+| wakeup, extracted core | at most 300 ns | 190.2 to 190.5 ns at the three corners | | | met |
 | powerdown_current at 70 C (stretch) | at most 2 uA | 1.20 uA | 0.17 uA | 1.17 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
