@@ -20,7 +20,7 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run of the present configuration on a clean clone, on the extracted core with a largest step of 50 ps, and the trim and wakeup rows from `signoff sim` runs of the extracted core at slow_cold and fast_hot. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run of the present configuration on a clean clone, on the extracted core with a largest step of 50 ps, and the trim and wakeup rows from the same CI run, also on the extracted core. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Most figures below come from the schematic netlists, with nominal devices unless
 | sign_decision, margin (D at code - 2 and + 2: 2.25 and -2.50 LSB at tt) | at least 0.25 LSB | 2.25 LSB | 1.75 LSB | 2.00 LSB | met |
 | trim_range, five mismatch samples a corner, extracted core | at least 25 ps | 23.79 ps, smallest | 28.48 ps, smallest | 20.20 ps, smallest | not met at tt and fast_hot |
 | trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.50 ps, largest | 2.76 ps, largest | 1.81 ps, largest | met |
-| trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | not run | 1.35 ps, smallest | 1.18 ps, smallest | met where run |
+| trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | 1.08 ps, smallest | 1.35 ps, smallest | 1.18 ps, smallest | met |
 | wakeup, extracted core | at most 300 ns | 190.2 to 190.5 ns at the three corners | | | met |
 | powerdown_current at 70 C (stretch) | at most 2 uA | 1.20 uA | 0.17 uA | 1.17 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
