@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+import spice_run
+
 FIRST_SAMPLE = 75e-9
 FRAME = 100e-9
 CODES = 32
@@ -18,13 +20,10 @@ class SweepError(Exception):
 
 
 def extracted_name(name):
-    """Return a probe of an inner net as the flat extraction names it, v(xcore.xphase.n) as v(xcore.xphase_n)."""
+    """Return a probe v(...) of an inner net as the flat extraction names it."""
     if not (name.startswith("v(") and name.endswith(")")):
         return name
-    parts = name[2:-1].split(".")
-    if len(parts) < 3:
-        return name
-    return "v(" + parts[0] + "." + "_".join(parts[1:]) + ")"
+    return "v(" + spice_run.extracted_net(name[2:-1]) + ")"
 
 
 def read_waveforms(path, columns):

@@ -38,20 +38,26 @@ def inline(text, root, supplied=frozenset()):
     return "\n".join(lines)
 
 
-def flatten_probes(text, netlist):
-    """Return deck text whose probes of nets inside a flat extracted cell use the extraction's names.
+def extracted_net(path):
+    """Return an inner net as a flat extraction names it, xcore.xphase.n as xcore.xphase_n.
 
-    An extraction names the net x1/n as x1_n, so v(xcore.xphase.n) becomes v(xcore.xphase_n) where
-    the netlist holds that name, as signoff does for the probes of a deck.
+    The first name is the instance in the testbench, and the names below it join with underscores.
     """
+    first, *rest = path.split(".")
+    return ".".join([first, "_".join(rest)]) if len(rest) > 1 else path
+
+
+def flatten_probes(text, netlist):
+    """Return deck text whose probes of nets inside a flat extracted cell use the extraction's names,
+    where the netlist holds them, as signoff does for the probes of a deck."""
     with open(netlist) as handle:
         words = set(re.findall(r"[\w.]+", handle.read().lower()))
 
     def flat(match):
-        inner = match.group(2).replace(".", "_")
-        return match.group(1) + inner if inner.lower() in words else match.group(0)
+        path = extracted_net(match.group(0))
+        return path if path.split(".", 1)[1].lower() in words else match.group(0)
 
-    return re.sub(r"(\bx\w+\.)(x\w+(?:\.\w+)+)", flat, text)
+    return re.sub(r"\bx\w+\.x\w+(?:\.\w+)+", flat, text)
 
 
 def deck_text(template, root, header, netlist, parameters=""):

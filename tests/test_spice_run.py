@@ -120,20 +120,20 @@ def test_a_cell_that_the_run_lacks_is_inlined(tmp_path):
     assert "R1 a b 1k" in text
 
 
-def test_probes_inside_an_extracted_core_take_its_flat_names(tmp_path):
-    print("v(xcore.xphase.state_late) becomes v(xcore.xphase_state_late) where the netlist is flat")
-    (tmp_path / "n.spice").write_text(".subckt core a b\nC1 xphase_state_late 0 1f\n.ends\n")
+@pytest.mark.parametrize("netlist, probe", [
+    (".subckt core a b\nC1 xphase_state_late 0 1f\n.ends\n", "v(xcore.xphase_state_late)"),
+    (".subckt phase_gen a b\nC1 state_late 0 1f\n.ends\n", "v(xcore.xphase.state_late)"),
+])
+def test_probes_inside_the_core_follow_the_netlist(tmp_path, netlist, probe):
+    print(f"v(xcore.xphase.state_late) is written as {probe}")
+    (tmp_path / "n.spice").write_text(netlist)
     template = tmp_path / "template.sp"
     template.write_text("title\nwrdata e.txt v(xcore.trk0) v(xcore.xphase.state_late) v(xanalog.xchannel0.top)\n.end\n")
     text = spice_run.deck_text(str(template), str(tmp_path), "/h.spice", str(tmp_path / "n.spice"))
-    assert "v(xcore.xphase_state_late)" in text
-    assert "v(xcore.trk0)" in text and "v(xanalog.xchannel0.top)" in text
+    assert f"wrdata e.txt v(xcore.trk0) {probe} v(xanalog.xchannel0.top)" in text
 
 
-def test_probes_inside_a_schematic_core_keep_their_names(tmp_path):
-    print("the schematic netlist holds no flat name, so the probe stays hierarchical")
-    (tmp_path / "n.spice").write_text(".subckt phase_gen a b\nC1 state_late 0 1f\n.ends\n")
-    template = tmp_path / "template.sp"
-    template.write_text("title\nwrdata e.txt v(xcore.xphase.state_late)\n.end\n")
-    text = spice_run.deck_text(str(template), str(tmp_path), "/h.spice", str(tmp_path / "n.spice"))
-    assert "v(xcore.xphase.state_late)" in text
+def test_extracted_net_joins_the_names_below_the_instance():
+    assert spice_run.extracted_net("xcore.xphase.state_late") == "xcore.xphase_state_late"
+    assert spice_run.extracted_net("xcore.xline1.xgate.plate") == "xcore.xline1_xgate_plate"
+    assert spice_run.extracted_net("xcore.trk0") == "xcore.trk0"
