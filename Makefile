@@ -17,7 +17,7 @@ $(BUILD)/ctrl/wilca_ctrl.vvp: rtl/wilca_ctrl.sv
 # Drawn core from its generator
 layout: $(BUILD)/layout/core.gds
 
-$(BUILD)/layout/core.gds: layout/core.py
+$(BUILD)/layout/core.gds: layout/core.py circuits/delay_line.sp
 	$(PYTHON) layout/core.py
 
 # Picture of the drawn core for the documents

@@ -1,24 +1,47 @@
 """WILCA core layout"""
 
+import math
 import os
 import sys
 
 import klayout.db as db
 
-# Trim unit devices of the delay line, (w, l) of one device or of one driver copy
-UNIT_NMOS = (0.8, 0.13)
-UNIT_PMOS = (1.6, 0.13)
-DUMMY_NMOS = (0.2, 0.13)
-DUMMY_PMOS = (0.4, 0.13)
-DRIVER_NMOS = (0.3, 0.13)
-DRIVER_PMOS = (0.6, 0.13)
+NETLIST = "circuits/delay_line.sp"
 
-# Switch in series with each line's starving mirror, (w, l, fingers)
-SWITCH_NMOS = (22.0, 0.13, 11)
-UNIT_CAP = (1.14, 1.145)
+
+def netlist_sizes(path):
+    """Return {instance: {parameter: value in um}} of the w, l and ng of every device of a netlist."""
+    scale = {"u": 1.0, "n": 1e-3}
+    sizes = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split("$")[0].split()
+            if not words or not words[0].startswith("X"):
+                continue
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            sizes[words[0]] = {key: float(values[key][:-1]) * scale[values[key][-1]] if key in "wl"
+                               else float(values[key]) for key in ("w", "l", "ng") if key in values}
+    return sizes
+
+
+# Delay line devices, as the netlist sizes them
+SIZES = netlist_sizes(NETLIST)
+UNIT_NMOS = (SIZES["XNgate0_0"]["w"], SIZES["XNgate0_0"]["l"])
+UNIT_PMOS = (SIZES["XPgate0_0"]["w"], SIZES["XPgate0_0"]["l"])
+DUMMY_NMOS = (SIZES["XNdummy0_0"]["w"], SIZES["XNdummy0_0"]["l"])
+DUMMY_PMOS = (SIZES["XPdummy0_0"]["w"], SIZES["XPdummy0_0"]["l"])
+DRIVER_NMOS = (SIZES["XNinvert0"]["w"], SIZES["XNinvert0"]["l"])
+DRIVER_PMOS = (SIZES["XPinvert0"]["w"], SIZES["XPinvert0"]["l"])
+SWITCH_NMOS = (SIZES["XNswitch"]["w"], SIZES["XNswitch"]["l"], int(SIZES["XNswitch"]["ng"]))
+
+# Unit cap, lengthened to the kit's smallest MIM area of 1.30 um2 (MIM.f), which LVS takes within 1 percent
+UNIT_CAP = (SIZES["XCunit0_0"]["w"],
+            max(SIZES["XCunit0_0"]["l"], round(math.ceil(1.30 / SIZES["XCunit0_0"]["w"] / 0.005) * 0.005, 3)))
 
 # Starving mirror order, left to right: A is line 0, B is line 1, d the bias diode, m its copy
-MIRROR_ORDER = "AB" * 33 + "dm" + "BA" * 33
+# Each letter is a pair of fingers, so each half of the row holds half of each line's fingers.
+MIRROR_PAIRS = int(SIZES["XNstarve"]["ng"]) // 4
+MIRROR_ORDER = "AB" * MIRROR_PAIRS + "dm" + "BA" * MIRROR_PAIRS
 
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 OUTPUT = "build/layout/core.gds"
