@@ -194,13 +194,13 @@ Crossed corners
 ---------------
 
 Tail headroom at the slow crossed corners (open)
-   ``make crossed`` found the preamplifier tail losing 5.45 percent of its current at ss_low_hot and 9.23 percent at ss_fast_passives, against the 5 percent of ``comparator_tail_change``. Both corners run slow devices at 1.08 V, and the cause is the one at slow_cold (above). The case stands in ``signoff/pending``.
+   ``make crossed`` found the preamplifier tail losing 5.45 percent of its current at ss_low_hot and 9.23 percent at ss_fast_passives, against the 5 percent of ``comparator_tail_change``. Both corners run slow devices at 1.08 V, and the cause is the one at slow_cold (above). The case stands in ``signoff/pending`` under the row ``comparator_tail_change``.
 
 Time step too small at the bias diode
    The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier and the present delay line, so the cause was not searched further.
 
 Trim range of the extracted core at ff_high_cold (open)
-   On the extracted core with the present delay line, the delay bench at ff_high_cold gives a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The extraction gives steps about 13 percent smaller than the schematic at slow_cold, where the five samples give 28.48 to 31.51 ps, and why is not found yet. The case stands in ``signoff/pending``.
+   On the extracted core with the present delay line, the delay bench at ff_high_cold gives a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The extraction gives steps about 13 percent smaller than the schematic at slow_cold, where the five samples give 28.48 to 31.51 ps, and why is not found yet. The case stands in ``signoff/pending`` under the row ``trim_range``.
 
 Core layout
 -----------
@@ -234,6 +234,12 @@ Supply stubs through the mirror row
 
 Unequal tail wiring
    In the first drawing each line's tail had a track of its own across the whole mirror row. Line 1's track ran beside the VSS track along its whole length, and line 0's beside the short TRK tracks, and the extraction gave line 1's tail 55.0 fF against 48.6 fF, and the skew of the two lines at equal code reached 0.9 ps at fast_hot against the 1 ps bound of ``core_skew``. The two tracks now change places under the axis, both tails carry 51.8 fF, and the skew lies within -0.2 to 0.1 ps at the three corners.
+
+Supply stubs beside the line's supply drops
+   With 132 mirror fingers a line, the mirror row reaches under the inner ends of both lines. The bias block's supply stubs, placed a fixed distance outside the row, then came 0.1 um from line 0's VSS drop, and DRC found Metal2, Metal3 and Via2 spacing errors there. The bias block's supplies now join the tracks on line 0's own supply drops, PD comes down outside them, and the row's own stubs sit 1.4 um inside its ends.
+
+Inner nets of the extracted core
+   The extraction is flat and names the net xphase/state_late as xphase_state_late. signoff renames a deck's probes to match, but the delay bench's analysis still looked for the schematic's names and failed on every extracted run, and the sign bench's short core runs, which the project's own script writes, probed nets that the extraction does not hold. The analysis now takes either name, and the command benches rename their probes where the netlist holds the flat name. Both follow one naming helper.
 
 Skew bench without the channel load
    The channel clock load of the other core benches holds the bootstrapped switch, which the core's own configuration does not list, so ngspice found no such subcircuit. The core skew bench loads each line with the sequencer inverter and 50 fF.
