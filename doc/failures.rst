@@ -151,6 +151,9 @@ No operating point
 Simulation time far over the plan
    The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in segments, first four of eight samples and now two of sixteen, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 50 minutes, over the 30 minutes planned, and a sine segment at slow_cold just over 30. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent. The CI run on a clean clone with the sixteen-sample segments took 110 minutes and 792 processor minutes on 8 cores, with sine segments of 42 to 45 processor minutes and sign runs of 48.6 to 50.6, so CI is close to its 120-minute limit. Clocks with tanh-shaped edges instead of pulse sources halved the time points but doubled the Newton iterations, trtol of 14 and reltol of 2e-3 each saved about 15 percent of the iterations, and the delay bench at reltol 1e-3 gave steps from -14 to 22 ps, so none of these was taken.
 
+Whole-circuit runs over their budget (open)
+   The 50 ps step that the latch needs, the extracted core and the larger starving mirrors took the sine segments to 35.8 to 38.3 processor minutes and the sign runs to 42.3 to 44.4, against the 35 minutes planned for a whole-circuit run, and CI to 112 minutes of wall time and 839.4 processor minutes against about 100 and 800. No cut has been made yet.
+
 Time step too small with trapezoidal integration
    Trapezoidal integration at reltol 1e-3 took 506 s for the 300 ns that gear takes in 670 s, but in CI it stopped with a time step too small in conversions at every corner, and during the supply ramp at fast_hot. A 1 Gohm shunt on every node (``rshunt``) carried one such segment through, not all of them. The sine and sign decks now run gear with the shunt, and the supplies ramp over 10 ns, which carried the fast_hot start through where 5 ns did not. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. It also draws 3 to 3.7 uA from VDD and VREF, so the standby deck, whose figure is a current of about 1 uA, runs without it. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step, so no behavioural source jumps during the analysis.
 

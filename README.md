@@ -145,12 +145,12 @@ The whole circuit holds about 1,800 PSP103 transistors, and each costs about 11.
 
 | Run | Simulated | Processor time, first cut | Processor time, now |
 |---|---|---|---|
-| sine segment, sixteen samples, every corner | 970 ns | 42 to 45 min | 22.1 to 25.0 min |
-| sign run, one trim code, every corner | 1.15 us | 48.6 to 50.6 min | 26.2 to 28.4 min |
-| correct code for the sign bench | 32 frames, then 3 frames | 11 to 12 min | 0.8 to 0.9 min |
+| sine segment, sixteen samples, every corner | 970 ns | 42 to 45 min | 35.8 to 38.3 min |
+| sign run, one trim code, every corner | 1.15 us | 48.6 to 50.6 min | 42.3 to 44.4 min |
+| correct code for the sign bench | 32 frames, then 3 frames | 11 to 12 min | 2.0 to 2.9 min |
 | comparator bench, one corner or sample | | short | 3.5 to 5.5 min |
 
-The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 50 ps, which lets gear follow the regeneration of a nearly balanced comparator latch, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The processor times above were taken in one `signoff run` with up to fourteen runs sharing eight cores, which took 62 minutes of wall time and 475 processor minutes. They were taken with a largest step of 0.1 ns. With 40 ps, the two segments of a fast_hot sine took 37.9 and 38.6 processor minutes, and the decks now take 50 ps. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. CI runs the same `signoff run` on every core of its machine, eight on the build machine, and prints its own wall and processor time at the end.
+The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 50 ps, which lets gear follow the regeneration of a nearly balanced comparator latch, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The processor times above come from the CI run of the extracted core with a largest step of 50 ps, which took 112 minutes of wall time and 839.4 processor minutes on eight cores, with up to fourteen runs sharing them. Sine segments and sign runs are over the 35 minutes that the plan gives a whole-circuit run, and CI is over its 100 minutes. With a largest step of 0.1 ns and the schematic core, the same runs took 22.1 to 25.0 and 26.2 to 28.4 processor minutes. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. CI runs the same `signoff run` on every core of its machine, eight on the build machine, and prints its own wall and processor time at the end.
 
 ## Repository
 
