@@ -195,6 +195,9 @@ echo "ron_max_ohm = $&ron_max_ohm"
 echo "stress_max_v = $&stress_max_v"
 echo "stress_margin_mv = $&stress_margin_mv"
 echo "track_error_mv = $&track_error_mv"
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 
 .end

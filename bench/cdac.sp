@@ -100,6 +100,9 @@ echo "msb_weight_error_lsb = $&msb_weight_error_lsb"
 echo "dither_quarter_lsb = $&dither_quarter_lsb"
 echo "dither_half_lsb = $&dither_half_lsb"
 echo "settle_ns = $&settle_ns"
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 
 .end

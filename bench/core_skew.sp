@@ -54,5 +54,8 @@ let skew_ps = delay1_ps - delay0_ps
 echo "delay0_ps = $&delay0_ps"
 echo "delay1_ps = $&delay1_ps"
 echo "skew_ps = $&skew_ps"
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 .end

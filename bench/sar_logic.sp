@@ -310,5 +310,8 @@ echo "decision_delay_ns = $&decision_ns"
 echo "switch_delay_ns = $&switch_ns"
 echo "settle_ns = $&settle_ns"
 echo "dither_delay_ns = $&dither_ns"
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 .end

@@ -36,5 +36,8 @@ else
   echo "reference_ua = $&reference"
   echo "current_ua = $&current"
 end
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 .end

@@ -91,5 +91,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup_edges.txt v(pd_low) v(clks_low) v(low_trkd0) v(low_trkd1) v(pd_high) v(clks_high) v(high_trkd0) v(high_trkd1)
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 .end
