@@ -6,6 +6,7 @@ import sys
 
 DECK_MARK = "ngspice processor time"
 DECK_LINE = re.compile(DECK_MARK + r": ([0-9.]+) minutes\s*$")
+LOG_NAMES = {"run.log", "command.log"}
 COMMAND_LINE = re.compile(r"^(\S+) finished with exit code (-?\d+) after ([0-9.]+) processor minutes\s*$")
 
 
@@ -61,8 +62,8 @@ def bench_of(path):
 def log_minutes(path):
     """Return (ngspice runs, processor minutes) that one run's log reports.
 
-    A deck's log holds one line from this script, a command bench's log one line for each ngspice
-    run that it started. A log with neither, or with a deck line and command lines together, fails.
+    A deck's run.log holds one line from this script, a command bench's command.log one line for
+    each ngspice run that it started. A log with neither, or with a deck line and command lines together, fails.
     """
     with open(path, errors="replace") as handle:
         lines = handle.read().splitlines()
@@ -84,17 +85,16 @@ def bench_table(folders):
         if not os.path.isdir(folder):
             raise TimeError(f"no run folder at {folder}")
         for directory, _, files in sorted(os.walk(folder)):
-            if "run.log" not in files:
-                continue
-            path = os.path.join(directory, "run.log")
-            bench = bench_of(path)
-            if bench is None:
-                continue
-            runs, minutes = log_minutes(path)
-            row = table.setdefault(bench, [0, 0, 0.0])
-            row[0] += 1
-            row[1] += runs
-            row[2] += minutes
+            for name in sorted(LOG_NAMES & set(files)):
+                path = os.path.join(directory, name)
+                bench = bench_of(path)
+                if bench is None:
+                    continue
+                runs, minutes = log_minutes(path)
+                row = table.setdefault(bench, [0, 0, 0.0])
+                row[0] += 1
+                row[1] += runs
+                row[2] += minutes
     if not table:
         raise TimeError(f"no run logs found under {', '.join(folders)}")
     return table
