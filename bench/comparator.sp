@@ -32,13 +32,15 @@ VDD vdd 0 {vdd}
 VDDC vdd_cmp 0 {vdd}
 VSS vss 0 0
 
-* Bias, with the other channel's tail and the wire on VBP
+* Bias, with the other channel's tails and the wire on VBP
 IBIAS 0 ibias 10u
 VPD pd_source 0 0
 RPD pd_source pd 50
 XBIAS ibias pd vbn vbp vdd vss bias
 XOTHER other vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 ROTHER other vss 110k $ holds the drain near the level of a common source
+XOTHERSECOND other_second vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+ROTHERSECOND other_second vss 65k $ holds the drain near the level of the second stage's common source
 CVBP vbp vss 20f $ estimated wire load
 
 * Schedule
@@ -156,10 +158,12 @@ CWN outn vss 5f $ estimated wire load
 
 .control
 save v(vdd) v(clk) v(trkd) v(topp) v(topn) v(outp) v(outn) v(cm) i(vddc)
-save v(xdut.preamp_p) v(xdut.preamp_n) v(xdut.short)
-save @n.xdut.xptail.nsg13_lv_pmos[ids]
+save v(xdut.preamp_p) v(xdut.preamp_n) v(xdut.second_p) v(xdut.second_n) v(xdut.short)
+save @n.xdut.xptail.nsg13_lv_pmos[ids] @n.xdut.xptail_second.nsg13_lv_pmos[ids]
 save @n.xdut.xpinp.nsg13_lv_pmos[vds] @n.xdut.xpinp.nsg13_lv_pmos[vdss]
 save @n.xdut.xpinn.nsg13_lv_pmos[vds] @n.xdut.xpinn.nsg13_lv_pmos[vdss]
+save @n.xdut.xpinp_second.nsg13_lv_pmos[vds] @n.xdut.xpinp_second.nsg13_lv_pmos[vdss]
+save @n.xdut.xpinn_second.nsg13_lv_pmos[vds] @n.xdut.xpinn_second.nsg13_lv_pmos[vdss]
 echo "comparator: simulating 17 segments"
 tran 0.1n 1890n
 rusage time
@@ -173,39 +177,51 @@ let cycles = 18
 let lsb = 2/1024
 let half = 0.5 * v(vdd)[0]
 let top = v(topp) - v(topn)
-let preamp = v(xdut.preamp_p) - v(xdut.preamp_n)
+let preamp = v(xdut.second_p) - v(xdut.second_n)
 let tail = abs(@n.xdut.xptail.nsg13_lv_pmos[ids])
+let tail_second = abs(@n.xdut.xptail_second.nsg13_lv_pmos[ids])
 let margin_p = abs(@n.xdut.xpinp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpinp.nsg13_lv_pmos[vdss])
 let margin_n = abs(@n.xdut.xpinn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpinn.nsg13_lv_pmos[vdss])
+let second_margin_p = abs(@n.xdut.xpinp_second.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpinp_second.nsg13_lv_pmos[vdss])
+let second_margin_n = abs(@n.xdut.xpinn_second.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpinn_second.nsg13_lv_pmos[vdss])
 let failures = 0
 
-* Tail current and pair saturation over two cycles of the searches at 0 V and 0.50 V
+* Tail currents and pair saturation over two cycles of the searches at 0 V and 0.50 V
 * A common-mode step moves VBP through the tail's gate-drain overlap, and the bias settles
-* over some 20 ns, so the tail is read at the end of each search.
+* over some 20 ns, so the tails are read at the end of each search.
 let segment = 0
 while segment < 2
   let t_from = first + (cycles * segment + 12) * period
   let t_to = t_from + 2 * period
   let current = -1
+  let current_second = -1
   meas tran current avg tail from=$&t_from to=$&t_to > /dev/null
-  if current <= 0
+  meas tran current_second avg tail_second from=$&t_from to=$&t_to > /dev/null
+  if current <= 0 or current_second <= 0
     echo "Error: the tail current measure failed in segment $&segment"
     let failures = failures + 1
   end
   if segment = 0
     let tail_0v00 = current
+    let tail_second_0v00 = current_second
     let t_read = first + (cycles * segment + 1) * period + 3.3n
     let pair_p = -1
     let pair_n = -1
+    let second_pair_p = -1
+    let second_pair_n = -1
     meas tran pair_p find margin_p at=$&t_read > /dev/null
     meas tran pair_n find margin_n at=$&t_read > /dev/null
-    if pair_p = -1 or pair_n = -1
+    meas tran second_pair_p find second_margin_p at=$&t_read > /dev/null
+    meas tran second_pair_n find second_margin_n at=$&t_read > /dev/null
+    if pair_p = -1 or pair_n = -1 or second_pair_p = -1 or second_pair_n = -1
       echo "Error: the pair saturation read failed"
       let failures = failures + 1
     end
     let pair_margin = min(pair_p, pair_n)
+    let second_pair_margin = min(second_pair_p, second_pair_n)
   else
     let tail_0v50 = current
+    let tail_second_0v50 = current_second
   end
   let segment = segment + 1
 end
@@ -333,8 +349,8 @@ if supply >= 0
 end
 
 * Small inputs after large ones of the other sign
-* The first four segments run again at reltol 1e-3, with currents to 100 pA and steps of at most
-* 50 ps, as the converter testbench fixture sets them for the whole-circuit decks. The second run
+* The first four segments run again at the whole-circuit tolerances of the converter testbench
+* fixture, reltol 1e-3 with currents to 100 pA, and with steps of at most 0.1 ns. The second run
 * makes a plot of its own, so the values of the first stay in tran1 and are named with it. Each
 * small input counts from the offset that the first segment found.
 let pass = 0
@@ -342,9 +358,9 @@ let wrong_positive = vector(2)
 let wrong_negative = vector(2)
 while tran1.pass < 2
   if tran1.pass = 1
-    echo "comparator: simulating the first four segments at reltol 1e-3 with steps of at most 50 ps"
+    echo "comparator: simulating the first four segments at reltol 1e-3 with steps of at most 0.1 ns"
     option reltol=1e-3 abstol=1e-10
-    tran 0.1n 452n 0 50p
+    tran 0.1n 452n 0 0.1n
     rusage time
   end
   let top_now = v(topp) - v(topn)
@@ -403,9 +419,11 @@ setplot tran1
 * Figures
 let tail_0v00_ua = 1e6 * tail_0v00
 let tail_0v50_ua = 1e6 * tail_0v50
+let tail_second_ua = 1e6 * max(tail_second_0v00, tail_second_0v50)
 let tail_change_pct = 100 * abs(tail_0v00 - tail_0v50) / tail_0v00
-let preamp_current_ua = 1e6 * max(tail_0v00, tail_0v50)
+let preamp_current_ua = 1e6 * max(tail_0v00 + tail_second_0v00, tail_0v50 + tail_second_0v50)
 let pair_margin_mv = 1000 * pair_margin
+let second_pair_margin_mv = 1000 * second_pair_margin
 let offset_0v00_mv = 1000 * offsets[0]
 let offset_msb_mv = 1000 * offsets[1]
 let offset_lsb_mv = 1000 * offsets[11]
@@ -433,11 +451,14 @@ let wrong_positive_mv = 1000 * wrong_positive[0]
 let wrong_negative_mv = 1000 * wrong_negative[0]
 let whole_wrong_positive_mv = 1000 * wrong_positive[1]
 let whole_wrong_negative_mv = 1000 * wrong_negative[1]
+let whole_wrong_mv = max(whole_wrong_positive_mv, whole_wrong_negative_mv)
 echo "tail_0v00_ua = $&tail_0v00_ua"
 echo "tail_0v50_ua = $&tail_0v50_ua"
+echo "tail_second_ua = $&tail_second_ua"
 echo "tail_change_pct = $&tail_change_pct"
 echo "preamp_current_ua = $&preamp_current_ua"
 echo "pair_margin_mv = $&pair_margin_mv"
+echo "second_pair_margin_mv = $&second_pair_margin_mv"
 echo "offset_0v00_mv = $&offset_0v00_mv"
 echo "offset_msb_mv = $&offset_msb_mv"
 echo "offset_lsb_mv = $&offset_lsb_mv"
@@ -465,6 +486,7 @@ echo "wrong_positive_mv = $&wrong_positive_mv"
 echo "wrong_negative_mv = $&wrong_negative_mv"
 echo "whole_wrong_positive_mv = $&whole_wrong_positive_mv"
 echo "whole_wrong_negative_mv = $&whole_wrong_negative_mv"
+echo "whole_wrong_mv = $&whole_wrong_mv"
 echo "failed_checks = $&failures"
 .endc
 

@@ -43,11 +43,15 @@ Cclkbg clkbg 0 20f $ estimated wire load to both channels
 XK2 clks_load clksg vdd 0 sg13g2_buf_1
 XK3 phase_load phase vdd 0 sg13g2_buf_1
 
-* Preamplifier bias load of both channels
+* Preamplifier bias load of both channels, first and second stages
 XTAIL0 tail0 vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 XTAIL1 tail1 vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
+XSECOND0 second0 vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XSECOND1 second1 vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 RTAIL0 tail0 0 110k $ holds each drain near the level of a common source
 RTAIL1 tail1 0 110k
+RSECOND0 second0 0 65k
+RSECOND1 second1 0 65k
 Cvbp vbp 0 20f $ estimated wire load to both channels
 
 * Give floating nodes a DC path of 1 Gohm, without which the operating point can fail under mismatch

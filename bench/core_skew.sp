@@ -34,7 +34,9 @@ CL0 trkd0 0 50f
 CL1 trkd1 0 50f
 XK0 phase_load phase vdd 0 sg13g2_buf_1
 XTAIL tail vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
+XSECOND second vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 RTAIL tail 0 110k
+RSECOND second 0 65k
 
 * Give floating nodes a DC path of 1 Gohm, and place the edges to a fraction of a picosecond
 .option rshunt=1e9

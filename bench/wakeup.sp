@@ -65,15 +65,23 @@ Cclkbghigh high_clkbg 0 20f $ estimated wire load to both channels
 XKHIGH2 high_load2 high_clksg vdd 0 sg13g2_buf_1
 XKHIGH3 high_load3 high_phase vdd 0 sg13g2_buf_1
 
-* Preamplifier bias loads of both channels of each core
+* Preamplifier bias loads of both channels of each core, first and second stages
 XTAILLOW0 low_tail0 low_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 XTAILLOW1 low_tail1 low_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 XTAILHIGH0 high_tail0 high_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
 XTAILHIGH1 high_tail1 high_vbp vdd vdd sg13_lv_pmos w=19.2u l=3u ng=6 as=4.37p ad=3.65p ps=26.18u pd=21.02u
+XSECONDLOW0 low_second0 low_vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XSECONDLOW1 low_second1 low_vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XSECONDHIGH0 high_second0 high_vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XSECONDHIGH1 high_second1 high_vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 RTAILLOW0 low_tail0 0 110k $ holds each drain near the level of a common source
 RTAILLOW1 low_tail1 0 110k
 RTAILHIGH0 high_tail0 0 110k
 RTAILHIGH1 high_tail1 0 110k
+RSECONDLOW0 low_second0 0 65k
+RSECONDLOW1 low_second1 0 65k
+RSECONDHIGH0 high_second0 0 65k
+RSECONDHIGH1 high_second1 0 65k
 Cvbplow low_vbp 0 20f $ estimated wire load to both channels
 Cvbphigh high_vbp 0 20f $ estimated wire load to both channels
 
