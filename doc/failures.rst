@@ -31,7 +31,7 @@ Nonlinear input capacitance
    With its tail floating in reset, the comparator's input pair loaded the top plate with a capacitance that moved with the input, and the MSB weight was 1.9 LSB wrong at fast_hot. A small NMOS now holds the tail at VSS in reset, and the error is 0.15 LSB.
 
 Offset that moves with common mode (open)
-   The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, brings the shift to 0.02 to 0.51 mV over the same five samples. With a 64u/4u tail the five samples gave 0.03 to 0.36 mV, but that tail held VBP for 300 ns after power-up (below). With the 19.2u/3u tail, sample 5 stays over the limit. The 2u/0.2u pair that the typical-corner SINAD needs (below) gives 0.07 to 0.60 mV over the same five samples, again with sample 5 over, and the row ``comparator_offset_shift`` stays open.
+   The first comparator was a StrongARM latch whose PMOS input pair had a switched tail. At 0.05 V common mode the pair ran at about 0.6 V of overdrive and entered triode before the latch regenerated, so latch mismatch set the offset. Five mismatch samples at tt gave offset shifts of 0.15 to 19.5 mV between 0.50 V and 0.05 V against the project's 0.4 mV. Current-limited tails (attempt 1) lowered the low-common-mode gain to 0.3 to 0.5 and slowed resolution at slow_cold to 1.9 to 2.8 ns. A 4u/0.4u pair with a 4u tail (attempt 2) gave shifts of 0.9 to 7.8 mV. A 12u/0.2u pair (attempt 3) resolved in 1.4 ns at slow_cold but kept the large shift. A static preamplifier ahead of the latch, whose PMOS pair has a tail mirrored from IBIAS, brings the shift to 0.02 to 0.51 mV over the same five samples. With a 64u/4u tail the five samples gave 0.03 to 0.36 mV, but that tail held VBP for 300 ns after power-up (below). With the 19.2u/3u tail, sample 5 stays over the limit. The 2u/0.2u pair that the typical-corner SINAD needs (below) gives 0.07 to 0.60 mV over the same five samples, again with sample 5 over, and the row ``comparator_offset_shift`` stays open. With the second preamplifier stage (below) the five samples give 0.04 to 0.49 mV. They are other draws, because the new devices take draws of their own. In sample 5, switching off the first pair's mismatch leaves a shift of 0.04 mV, and switching off that of the second stage and the latch leaves 0.35 mV, so the first pair sets the shift.
 
 Preamplifier tail out of saturation at slow_cold
    The common source of the preamplifier pair sits about 0.45 V above the input, so at 0.50 V common mode and 1.08 V a tail leaves only 0.14 to 0.17 V of headroom. Tails of reasonable size sized for a saturation voltage near 0.12 V still lost 5 to 8 percent of their current there through length modulation. The pair's n-well is tied to its common source, which takes the body effect out of its source-gate voltage, and the tail is a 19.2u/3u device at 4 uA, 0.4 of a 48u/3u diode that carries 10 uA, which left a change of 4.6 percent at slow_cold with the 6u pair then in use. A 64u/4u tail at 4 uA gave 4.1 percent but put about 4 pF on VBP. That slewed down from VDD on 4 uA for about 300 ns after the supply ramp and after power-down, and every sample of a sine segment came out compressed by about 3 percent. VBP now settles to 90 percent within 64 ns at slow_cold.
@@ -58,7 +58,46 @@ Condition in a bench function
    The first schedule of the comparator bench's small inputs stopped ngspice while it read the deck, with no such function named for a function that was defined. A function that the failing one called held a condition joined with ``&&``, which ngspice did not accept inside ``.func``, although ``||`` passed. The condition is now written with ``abs``.
 
 Tail headroom of the small pair at slow_cold (open)
-   The 2u/0.2u pair needs more source-gate voltage than the 6u pair at the same current, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong or stayed unresolved, so the loads stay at 105 um. Tails of 0.3 and 0.25 of the bias diode, for 3.1 and 2.6 uA, gave changes of 7.51 and 6.56 percent in the comparator bench at slow_cold and lowered the preamplifier gain there from 2.22 to 1.88 and 1.69, so the tail stays at 0.4. The row ``comparator_tail_change`` stays open at slow_cold.
+   The 2u/0.2u pair needs more source-gate voltage than the 6u pair at the same current, so at 0.50 V common mode and 1.08 V its common source leaves the tail too little headroom, and the tail current falls by 9.66 percent at slow_cold against the project's 5 percent. Comparator benches at slow_cold tried a 3u/0.2u pair (6.81 percent), a 4u/0.2u pair (5.63), 2.6u/0.15u and 3u/0.15u pairs (8.36 and 7.47), a tail and bias diode of twice the width (6.94 with the 2u pair, 5.18 with a 3u pair), and of twice the width and half the length (7.42 and 6.21). The earlier 6u pair held 4.64 percent but gave 55.02 dB at tt. Tails of twice the width double the gate on VBP, which slows the bias start-up that the first samples after power-up depend on, so none was taken. Loads half as long again (160 um), to raise the small pair's gain, left the preamplifier too slow to recover from an overload, and the comparator bench's decision after it went wrong or stayed unresolved, so the loads stay at 105 um. Tails of 0.3 and 0.25 of the bias diode, for 3.1 and 2.6 uA, gave changes of 7.51 and 6.56 percent in the comparator bench at slow_cold and lowered the preamplifier gain there from 2.22 to 1.88 and 1.69, so the tail stays at 0.4. The row ``comparator_tail_change`` stays open at slow_cold. The second preamplifier stage (below) leaves the first stage's tail and pair as they were, and the change is 9.63 percent at slow_cold.
+
+Wrong decisions at 0.1 ns steps
+   At the whole-circuit tolerances with steps of 0.1 ns, the comparator bench's small-input segments took inputs of up to 0.98 mV the wrong way at fast_hot and 0.81 mV at tt. A scratch deck of those segments compared each attempt at fast_hot with largest steps of 75 to 100 ps. A second preamplifier stage alone, a 2u/0.2u pair on 10 uA with 100 um loads for a total gain of 6.4 at tt and 4.9 at fast_hot, still went wrong up to 0.67 mV, with up to 1.25 mV at the latch input. Its two poles also left about 2 percent of the previous input at each decision. A latch tail switch of half the width decided every input correctly with 0.1 ns steps, but went wrong up to 0.46 mV with 75 ps steps and took 1.62 ns for a 1 mV input at slow_cold. Shorter rhigh loads lowered the gain at fast_hot to 4.2, and the latch tipped the wrong way with 4.7 mV at its input, so a larger input alone does not help.
+
+   The saved latch nodes show the cause. The latch regenerated with a time constant of 32 ps at fast_hot, and its nodes carry only transistor charge, so nothing held the step down while it regenerated. Once the step doubled to about 80 ps, gear's solution changed sign and the latch tipped whichever way the steps fell. PMOS cross-coupled devices of 0.4 um raised the time constant at fast_hot to 54 ps, but also to 158 ps at slow_cold (137 ps before), where a 1 mV decision took 1.45 ns. NMOS cross-coupled devices of 0.4 um gave 67 ps at fast_hot and 140 ps at slow_cold, and decided every input correctly at all six step limits. With the single preamplifier stage they still went wrong up to 0.27 mV at one of them.
+
+   The second stage with the longer NMOS devices then failed the comparator bench at slow_cold, deciding wrongly after the overload in three segments. The latch's input pair kicks the second stage's outputs by up to 0.4 V when it decides and when it resets, the overload drives both stages to their rails, and at the next decision the second stage still held 12 mV of the previous sign. A switch now shorts the second stage's outputs from the moment either latch node rises until the latch resets.
+
+   The comparator keeps the second stage (a 10u/0.5u tail for about 10 uA, a 2u/0.2u pair with its n-well at VDD, 100 um loads), the short after each decision and 2u/0.4u NMOS latch devices. It decides every small input correctly at the whole-circuit tolerances with 0.1 ns steps at tt, slow_cold and fast_hot, and at fast_hot also with steps of 0.2 ns. The table gives the comparator bench's figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - Largest small input decided wrongly with 0.1 ns steps
+        - 0 mV
+        - 0 mV
+        - 0 mV
+      * - Slowest 0.5 LSB decision (1.12 ns at slow_cold before)
+        - 0.79 ns
+        - 1.25 ns
+        - 0.59 ns
+      * - Gain at 0.50 V and 0.05 V common mode
+        - 6.2, 6.0
+        - 7.0, 7.1
+        - 5.0, 4.7
+      * - Kick
+        - 0.003 LSB
+        - 0.005 LSB
+        - 0.009 LSB
+      * - Preamplifier current, both stages
+        - 14.2 uA
+        - 12.8 uA
+        - 15.6 uA
+
+   The second tail puts 5 um2 of gate on VBP in each channel, 269 um2 in all against 259 um2. A schematic bias with both channels' tails brings VBP to 90 percent of its swing 37 ns after power-down at slow_cold, against 35 ns before. Over five mismatch samples at tt, the largest wrongly decided input is 0.01 mV, the slowest decision takes 0.81 ns and the preamplifier draws 12.5 to 16.4 uA. The row ``comparator_whole_step`` holds the largest wrongly decided input.
 
 Core
 ----
