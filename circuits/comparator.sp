@@ -18,8 +18,8 @@ XRloadn preamp_n VSS VSS rppd w=0.5u l=105u
 * Second preamplifier stage
 * Its input common mode is the first stage's output, near 0.1 V at every input common mode, so its
 * offset does not move over a conversion and its tail keeps 0.3 V of headroom or more.
-XPtail_second second_common VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ about 10 uA from the bias diode's W/L; 0.5 um long, which the headroom allows, so it puts only 5 um2 of gate on VBP
-XPinp_second second_n preamp_p second_common VDD sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small gate, so the first stage settles within a bit period; n-well at VDD, whose body effect lifts the common source and keeps the pair saturated under its 0.25 V outputs
+XPtail_second second_common VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ W/L of 20 against the bias diode's 16 gives about 10 uA, as the short channel carries less than its ratio. 0.5 um long, which the headroom allows, so it puts only 5 um2 of gate on VBP
+XPinp_second second_n preamp_p second_common VDD sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small gate, so the first stage settles within a bit period. The n-well sits at VDD, whose body effect lifts the common source and keeps the pair saturated under its 0.25 V outputs
 XPinn_second second_p preamp_n second_common VDD sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRloadp_second second_p VSS VSS rppd w=0.5u l=100u $ about 0.25 V of output common mode at 5 uA, for a stage gain near 3 with 0.2 V of saturation margin at fast_hot
 XRloadn_second second_n VSS VSS rppd w=0.5u l=100u
@@ -62,7 +62,7 @@ XM2 drain_n second_n tail VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps
 * Latch
 XM3 latch_p latch_n drain_p VDD sg13_lv_pmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ small; a latch of twice the area decided 0.36 ns later at tt and moved the offset more with common mode
 XM4 latch_n latch_p drain_n VDD sg13_lv_pmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM5 latch_p latch_n VSS VSS sg13_lv_nmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.4 um long, which slows regeneration at fast_hot to a time constant near 65 ps and hardly at slow_cold; at 0.2 um (32 ps) gear with 0.1 ns steps tipped the latch the wrong way
+XM5 latch_p latch_n VSS VSS sg13_lv_nmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.4 um long, which slows regeneration at fast_hot to a time constant near 65 ps and hardly at slow_cold. At 0.2 um (32 ps), gear with 0.1 ns steps tipped the latch the wrong way
 XM6 latch_n latch_p VSS VSS sg13_lv_nmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Reset switches
@@ -72,7 +72,7 @@ XR3 latch_p reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 XR4 latch_n reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Output buffers, identical on both sides
-XB1N buffer_p latch_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on the latch; also drives the second-stage short
+XB1N buffer_p latch_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on the latch, and one input of the second-stage short
 XB1P buffer_p latch_n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB2N OUTP buffer_p VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four kit inputs and wire, about 20 fF
 XB2P OUTP buffer_p VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
