@@ -236,7 +236,7 @@ Crossed corners
 ---------------
 
 Tail headroom at the slow crossed corners (open)
-   ``make crossed`` found the preamplifier tail losing 5.45 percent of its current at ss_low_hot and 9.23 percent at ss_fast_passives, against the 5 percent of ``comparator_tail_change``. Both corners run slow devices at 1.08 V, and the cause is the one at slow_cold (above). The case stands in ``signoff/pending`` under the row ``comparator_tail_change``.
+   ``make crossed`` found the preamplifier tail losing 5.45 percent of its current at ss_low_hot and 9.23 percent at ss_fast_passives, against the 5 percent of ``comparator_tail_change``. Both corners run slow devices at 1.08 V, and the cause is the one at slow_cold (above). The case stands in ``signoff/pending`` under the row ``comparator_tail_change``. With the second preamplifier stage the two changes are 5.44 and 9.21 percent, and at all seven crossed corners the comparator decides every small input correctly at the whole-circuit tolerances with 0.1 ns steps, resolving in 1.24 ns or less.
 
 Time step too small at the bias diode
    The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier and the present delay line, so the cause was not searched further.
