@@ -178,6 +178,7 @@ let lsb = 2/1024
 let half = 0.5 * v(vdd)[0]
 let top = v(topp) - v(topn)
 let preamp = v(xdut.second_p) - v(xdut.second_n)
+let preamp_first = v(xdut.preamp_p) - v(xdut.preamp_n)
 let tail = abs(@n.xdut.xptail.nsg13_lv_pmos[ids])
 let tail_second = abs(@n.xdut.xptail_second.nsg13_lv_pmos[ids])
 let margin_p = abs(@n.xdut.xpinp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpinp.nsg13_lv_pmos[vdss])
@@ -230,6 +231,7 @@ end
 let offsets = vector(12)
 let resolves = vector(12)
 let gains = vector(12)
+let first_gains = vector(12)
 let overdrive_min = 1
 let recovery = 0
 let segment = 0
@@ -243,11 +245,15 @@ while segment < 12
   let d_minus = 10
   let p_plus = 10
   let p_minus = 10
+  let f_plus = 10
+  let f_minus = 10
   meas tran d_plus find top at=$&t_plus > /dev/null
   meas tran d_minus find top at=$&t_minus > /dev/null
   meas tran p_plus find preamp at=$&t_plus > /dev/null
   meas tran p_minus find preamp at=$&t_minus > /dev/null
-  if d_plus = 10 or d_minus = 10 or p_plus = 10 or p_minus = 10
+  meas tran f_plus find preamp_first at=$&t_plus > /dev/null
+  meas tran f_minus find preamp_first at=$&t_minus > /dev/null
+  if d_plus = 10 or d_minus = 10 or p_plus = 10 or p_minus = 10 or f_plus = 10 or f_minus = 10
     echo "Error: the top-plate read failed in segment $&segment"
     let failures = failures + 1
   end
@@ -255,6 +261,7 @@ while segment < 12
   let overdrive = (d_plus - d_minus) / 2 / lsb
   let overdrive_min = min(overdrive_min, overdrive)
   let gains[segment] = (p_plus - p_minus) / (d_plus - d_minus)
+  let first_gains[segment] = (f_plus - f_minus) / (d_plus - d_minus)
 
 * Compare the top plates after the overload with those before it
   let t_recovered = first + (base + 17) * period - 0.1n
@@ -443,6 +450,8 @@ let resolve_ns = 1e9 * vecmax(resolves)
 let overdrive_lsb = overdrive_min
 let gain_0v50 = gains[1]
 let gain_0v05 = gains[11]
+let first_gain_0v50 = first_gains[1]
+let first_gain_0v05 = first_gains[11]
 let kick_lsb = kick / lsb
 let recovery_lsb = recovery / lsb
 let release_ns = 1e9 * release
@@ -478,6 +487,8 @@ echo "resolve_ns = $&resolve_ns"
 echo "overdrive_lsb = $&overdrive_lsb"
 echo "gain_0v50 = $&gain_0v50"
 echo "gain_0v05 = $&gain_0v05"
+echo "first_gain_0v50 = $&first_gain_0v50"
+echo "first_gain_0v05 = $&first_gain_0v05"
 echo "kick_lsb = $&kick_lsb"
 echo "recovery_lsb = $&recovery_lsb"
 echo "release_ns = $&release_ns"
