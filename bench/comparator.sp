@@ -499,6 +499,9 @@ echo "whole_wrong_positive_mv = $&whole_wrong_positive_mv"
 echo "whole_wrong_negative_mv = $&whole_wrong_negative_mv"
 echo "whole_wrong_mv = $&whole_wrong_mv"
 echo "failed_checks = $&failures"
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 
 .end

@@ -15,17 +15,13 @@
 .option xtrtol=7 reltol=1e-3 method=gear abstol=1e-10
 
 * Largest step
-* The sine and sign decks pass max_step to .tran. Gear follows a balanced comparator latch only with
-* steps shorter than a few tens of picoseconds, since the latch regenerates with a time constant of
-* about 35 ps at fast_hot. With steps of 80 ps and 0.1 ns the small difference between the latch
-* nodes changed sign from step to step, and decisions on inputs of up to 0.7 mV went the wrong way
-* whatever the input's sign. A 70 ps step stopped the comparator bench with a time step too small,
-* and steps of 60 ps and shorter decided every input of 0.05 mV and more correctly. Still longer
-* steps left a latch balanced for several comparator clocks. A 40 ps step costs a whole-circuit run
-* about 55 percent more processor time than 0.1 ns, and 50 ps keeps the runs near their budget. The
-* comparator bench repeats its first segments at this step. The standby deck holds the comparators
-* off and leaves its step free.
-.param max_step=50p
+* The sine and sign decks pass max_step to .tran. With steps of 80 ps and 0.1 ns, gear's solution of
+* the first comparator's latch, whose time constant was about 32 ps at fast_hot, changed sign from
+* step to step, and inputs of up to 0.98 mV went the wrong way. The comparator now has a second
+* preamplifier stage and a latch of about 67 ps at fast_hot, and its bench repeats its small-input
+* decisions at this step and these tolerances. The standby deck holds the comparators off and
+* leaves its step free.
+.param max_step=0.1n
 
 * supplies and bias
 * The whole circuit has no DC solution that ngspice finds, so the decks start from zero with
