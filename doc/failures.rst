@@ -190,8 +190,14 @@ No operating point
 Simulation time far over the plan
    The kit's PSP103 transistors cost 11.5 us each per Newton iteration on this machine, not the 2 us the plan assumed (measured on a chain of 1,000 inverters), and the matrix load takes nine tenths of a run. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes, and the record of 1.8 us would have taken about four hours. The clock edges set the pace: every 25 ns window holds about the same number of time points, in reset as in conversion. Three changes bring a sine run near 30 minutes. The SAR logic was slimmed (above). The decks run gear at reltol 1e-3, which takes 670 s for 300 ns at tt against 1,217 s for the 200 ns pilot at reltol 1e-4. The sine record is converted in segments, first four of eight samples and now two of sixteen, each its own run from reset with the tone's phase set so that the segments join into one coherent record, and the sign bench runs its two trim codes as two runs. A sign run simulates 1.15 us and still takes about 50 minutes, over the 30 minutes planned, and a sine segment at slow_cold just over 30. A looser charge tolerance (0.1 pC) took 30 percent off but stopped runs with a time step too small. Looser voltage and current tolerances added nothing, and the KLU solver saved 3 percent. The CI run on a clean clone with the sixteen-sample segments took 110 minutes and 792 processor minutes on 8 cores, with sine segments of 42 to 45 processor minutes and sign runs of 48.6 to 50.6, so CI is close to its 120-minute limit. Clocks with tanh-shaped edges instead of pulse sources halved the time points but doubled the Newton iterations, trtol of 14 and reltol of 2e-3 each saved about 15 percent of the iterations, and the delay bench at reltol 1e-3 gave steps from -14 to 22 ps, so none of these was taken.
 
-Whole-circuit runs over their budget (open)
-   The 50 ps step that the latch needs, the extracted core and the larger starving mirrors took the sine segments to 35.8 to 38.3 processor minutes and the sign runs to 42.3 to 44.4, against the 35 minutes planned for a whole-circuit run, and CI to 112 minutes of wall time and 839.4 processor minutes against about 100 and 800. No cut has been made yet.
+Whole-circuit runs over their budget
+   The 50 ps step that the latch needed, the extracted core and the larger starving mirrors took the sine segments to 35.8 to 38.3 processor minutes and the sign runs to 42.3 to 44.4, against the 35 minutes planned for a whole-circuit run, and CI to 112 minutes of wall time and 839.4 processor minutes against about 100 and 800. The two-stage comparator (above) decides correctly with 0.1 ns steps, and the whole-circuit decks are back at 0.1 ns. On the extracted core a sine segment then took 18.3 processor minutes at tt with the first comparator and 23.3 to 23.6 at fast_hot with the two-stage one, and a sign run 24.8 at tt with the first comparator, 27.1 to 27.3 at tt and 29.8 at fast_hot with the two-stage one.
+
+Sign run stopped at 0.1 ns steps with the first comparator
+   Before the comparator had its second stage, a sign run at tt on the extracted core with 0.1 ns steps stopped at 602.76 ns with a time step too small, in channel 1's conversion of edge 11, while the same run at code - 2 ended normally. This is the stop of a balanced latch described under the time step too small in whole-circuit runs (above). With the two-stage comparator both sign runs ran to their end at tt and at fast_hot, with margins of 2.25 and 1.75 LSB.
+
+Transfer step at mid-scale at fast_hot
+   With 0.1 ns steps and the two-stage comparator, the fast_hot sine gave 54.12 dB against the 54 dB of ``sine_every_corner``, where the first comparator with 50 ps steps gave 54.68 dB. A fit of the record's error against the fitted sine gives a step of 0.78 LSB with the sign of the input and a cubic compression of 1.28 LSB at the ends (0.46 and 0.78 LSB at tt, where the record gives 57.46 dB). A step of this shape is an error in the effective weight of the MSB, which the comparator's first pair moves as the steered gate charge returns to the top plates when the conversion balances it. The cdac bench, which loads one side with the comparator, gives an MSB weight error of 0.16 LSB at fast_hot, so the whole converter adds an effect that the block bench does not hold, and its cause is not found yet. The row is met with 0.12 dB of margin.
 
 Time step too small with trapezoidal integration
    Trapezoidal integration at reltol 1e-3 took 506 s for the 300 ns that gear takes in 670 s, but in CI it stopped with a time step too small in conversions at every corner, and during the supply ramp at fast_hot. A 1 Gohm shunt on every node (``rshunt``) carried one such segment through, not all of them. The sine and sign decks now run gear with the shunt, and the supplies ramp over 10 ns, which carried the fast_hot start through where 5 ns did not. The shunt discharges a DAC top plate by a gain error below 0.01 percent over a conversion. It also draws 3 to 3.7 uA from VDD and VREF, so the standby deck, whose figure is a current of about 1 uA, runs without it. The codes are now also formed from the saved bit levels after the run, and the sign bench's tone follows INVERT through a smooth function rather than a step, so no behavioural source jumps during the analysis.
