@@ -17,5 +17,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata delay_edges.txt v(clks) v(phase) v(xcore.trk0) v(xcore.trk1) v(trkd0) v(trkd1) v(xcore.xphase.state_late) v(xcore.xphase.state_late_n)
+
+* Report the processor time of the run
+shell python3 $ROOT/bench/processor_time.py run
 .endc
 .end

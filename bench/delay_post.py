@@ -85,6 +85,19 @@ def steps(skews):
     return np.diff(np.asarray(skews, dtype=float))
 
 
+def step_lines(skews):
+    """Return the report lines of every code's skew and step, and where the largest and smallest steps sit."""
+    differences = steps(skews)
+    lines = ["code, skew and step to the next code, ps"]
+    for code, skew in enumerate(skews):
+        step = f" {differences[code]:8.3f}" if code < len(differences) else ""
+        lines.append(f"  {code:2d} {skew:8.3f}{step}")
+    largest, smallest = int(np.argmax(differences)), int(np.argmin(differences))
+    lines.append(f"largest step {differences[largest]:.3f} ps from code {largest} to {largest + 1}")
+    lines.append(f"smallest step {differences[smallest]:.3f} ps from code {smallest} to {smallest + 1}")
+    return lines
+
+
 def trim_range(skews, middle=MID_CODE):
     """Return the smaller side of the range about the middle code."""
     return min(skews[-1] - skews[middle], skews[middle] - skews[0])
@@ -164,9 +177,8 @@ def main():
     print(f"reading {path}")
     time, waves = read_waveforms(path, COLUMNS)
     figures, skews = analyse(time, waves, vdd)
-    print("skew against code, ps")
-    for code, skew in enumerate(skews):
-        print(f"  {code:2d} {skew:8.3f}")
+    for line in step_lines(skews):
+        print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

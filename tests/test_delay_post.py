@@ -99,6 +99,20 @@ def test_bad_steps_in_the_other_order():
     assert figures["step_min_ps"] == pytest.approx(-0.4, abs=0.01)
 
 
+@pytest.mark.parametrize("large, small", [(8, 19), (19, 8)])
+def test_step_lines_name_where_the_extremes_sit(large, small):
+    print(f"a step of 3.5 ps from code {large} and one of 0.6 ps from code {small}")
+    skews = 2.0 * np.arange(32)
+    skews[large + 1:] += 1.5
+    skews[small + 1:] -= 1.4
+    lines = delay_post.step_lines(skews)
+    assert len(lines) == 1 + 32 + 2
+    assert lines[1].split() == ["0", "0.000", "2.000"]
+    assert lines[32].split() == ["31", f"{skews[31]:.3f}"]
+    assert lines[-2] == f"largest step 3.500 ps from code {large} to {large + 1}"
+    assert lines[-1] == f"smallest step 0.600 ps from code {small} to {small + 1}"
+
+
 @pytest.mark.parametrize("slow_frame", [3, 28])
 def test_insertion_is_the_slowest_channel_0_edge(slow_frame):
     print(f"channel 0 slower in frame {slow_frame}")
