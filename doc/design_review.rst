@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of WILCA was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan added cases C1 to C3, and the review of the first cut added R1 to R8. The table keeps each finding that held, its fix, and the test or run that covers it. Where a finding is not covered yet, the table says so, and the missing check stands in ``signoff/pending``.
+The plan of WILCA was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan added cases C1 to C3, the review of the first cut added R1 to R8, and the review of the drawn core added R9 to R11. The table keeps each finding that held, its fix, and the test or run that covers it. Where a finding is not covered yet, the table says so, and the missing check stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - A 3.4 us whole-circuit record at reltol 1e-4 takes 20 to 60 minutes on one core.
      - Major
      - A 200 ns pilot at the final tolerance sets the record length, each whole-circuit run stays under 30 minutes, and CI reports its wall time. The sine record runs as two segments of sixteen samples and the sign bench as two runs, each from reset.
-     - The pilot timing in the README, and each run's processor time printed by the sine and sign benches. With the self-sequencing SAR logic and a largest step of 0.1 ns, a sine segment takes 22.1 to 25.0 processor minutes and a sign run 26.2 to 28.4, within the 30 minutes planned. CI prints its wall and processor time.
+     - The pilot timing in the README, and each run's processor time, which every bench prints. With the two-stage comparator and a largest step of 0.1 ns on the extracted core, a sine segment takes 21.8 to 23.7 processor minutes and a sign run 27.1 to 29.8, within the 30 minutes planned. CI prints its wall and processor time and each bench's processor minutes.
    * - DR8
      - The bootstrap rule "every terminal pair within VDD" cannot hold, because the switch's gate reaches VDD + VIN while its bulk is at VSS.
      - Minor
@@ -71,7 +71,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - The comparator's offset followed the input common mode, which monotonic switching walks from 0.50 V to near 0 V in every conversion. Five samples at tt gave shifts of 0.15 to 19.5 mV, so the MSB threshold sat up to 5 LSB from those of the last bits.
      - Critical
      - A static preamplifier ahead of the StrongARM latch, a PMOS pair with its n-well on its common source and a tail mirrored from IBIAS.
-     - The comparator_offset_shift row with five mismatch samples at tt, which stands in ``signoff/pending`` with one sample at 0.60 mV. The comparator bench prints the offset at each bit's own common mode for the model, which is not built yet.
+     - The comparator_offset_shift row with five mismatch samples at tt, which stands in ``signoff/pending`` with one sample at 0.49 mV. The comparator bench prints the offset at each bit's own common mode for the model, which is not built yet.
    * - R2
      - The latch's tail edge kicked both floating top plates by about 60 mV at every decision and left 0.5 to 5 mV at the last decisions, for code errors of up to 1.5 LSB and 54.02 dB at tt.
      - Critical
@@ -86,7 +86,7 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - A preamplifier tail left out of saturation at 0.50 V common mode at slow_cold loses about 21 percent of its current at the MSB decision.
      - Major
      - A 3 um tail at 4 uA, with the pair's body effect removed by its n-well tie.
-     - The comparator_tail_change row (at most 5 percent) at every corner. It stands in ``signoff/pending`` at 9.66 percent at slow_cold, because the 2u/0.2u pair that the sine rows need sits higher on its tail.
+     - The comparator_tail_change row (at most 5 percent) at every corner. It stands in ``signoff/pending`` at 9.63 percent at slow_cold, because the 2u/0.2u pair that the sine rows need sits higher on its tail.
    * - R5
      - The common mode ends near 0.015 V, not 0.05 V, and loads sized for 0.05 V leave the pair short of saturation at fast_hot.
      - Minor
@@ -100,10 +100,15 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
    * - R7
      - The slow_cold whole-circuit runs stopped with a time step too small, so sine_every_corner and sign_decision had no slow_cold figure.
      - Major
-     - The whole-circuit decks give currents an absolute tolerance of 100 pA and limit the step to 50 ps. Longer steps let gear damp the regeneration of a latch whose input lies within about 0.1 mV of its threshold, which stopped runs and at fast_hot held a conversion past its code load. Steps of 80 ps and 0.1 ns, about three of the latch's time constants at fast_hot, also let the latch tip the wrong way on inputs of up to 1 mV.
+     - The whole-circuit decks give currents an absolute tolerance of 100 pA. With the first comparator, steps longer than 50 ps let gear damp the regeneration of a latch whose input lies within about 0.1 mV of its threshold, which stopped runs and at fast_hot held a conversion past its code load, and steps of 0.1 ns let the latch tip the wrong way on inputs of up to 1 mV. The two-stage comparator of R9 decides at 0.1 ns steps, and the decks are back at 0.1 ns.
      - The sine_every_corner and sign_decision rows, whose runs now end at every corner, and the comparator bench, which repeats its small-input decisions at the whole-circuit tolerances and prints the largest input decided the wrong way.
    * - R8
      - Five mismatch samples at slow_cold gave a largest trim step of 4.33 ps against 3 ps.
      - Major
      - The unit gates are four times minimum with minimum dummies, and the starving mirror has 132 fingers. Fifteen mismatch samples give a largest step of 2.76 ps.
      - The trim_step row, met at every corner and sample on the schematic, and at slow_cold and fast_hot with five samples each on the extracted core (at most 2.76 ps). On the extraction the steps are smaller, and trim_range stands in ``signoff/pending`` at fast_hot (20.20 to 22.63 ps against 25 ps).
+   * - R9
+     - CI took 6,904 s and 839 processor minutes on 8 cores, against a hard limit of 7,200 s, before the model, agreement, controller benches and flow, which add about 110 processor minutes. The whole-circuit runs took 480 of the 839, because their step was held to 50 ps. At 0.1 ns the latch behind a preamplifier of gain about 2 was integrated with steps of three of its 35 ps time constants, and inputs of up to 0.98 mV were decided the wrong way at fast_hot.
+     - Critical
+     - A second preamplifier stage (a 2u/0.2u pair on a 10 uA tail with 100 um loads, shorted after each decision) for a gain of 5.0 to 7.0 at 0.50 V, NMOS latch devices of 0.4 um that slow the regeneration at fast_hot to about 67 ps, and the whole-circuit decks back at 0.1 ns steps.
+     - The comparator_whole_step row (at most 0.25 mV decided wrongly at the whole-circuit tolerances with 0.1 ns steps), met at every corner, and at most 0.01 mV in the five mismatch samples at tt that the offset row runs. The sine_typical, sine_every_corner and sign_decision rows at 0.1 ns. The processor time of each bench, which .ci/run prints as a table.

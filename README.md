@@ -2,7 +2,7 @@
 
 WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
 
-Every block is built on transistors, and the whole converter converts a sine with its controller in co-simulation. The comparator has a static preamplifier ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The core (bias, phase generator and both delay lines) is drawn by a KLayout script, DRC clean and LVS matched, and the delay, wakeup, sine and sign benches simulate its extraction. The behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
+Every block is built on transistors, and the whole converter converts a sine with its controller in co-simulation. The comparator has two static preamplifier stages ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The core (bias, phase generator and both delay lines) is drawn by a KLayout script, DRC clean and LVS matched, and the delay, wakeup, sine and sign benches simulate its extraction. The behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
 
 ## Block diagram
 
@@ -72,9 +72,10 @@ The table below comes from two `signoff sim signoff/crossed.toml` runs of the sc
 | bootstrap_stress margin | at least 0 mV | 12.1 | 6.4 | 6.8 | 5.5 | 1.5 | 11.0 | 19.2 |
 | cdac_msb_weight | within 0.5 LSB | -0.10 | 0.12 | 0.05 | -0.05 | 0.12 | 0.04 | 0.04 |
 | cdac_settling | at most 5 ns | 1.08 | 1.19 | 0.41 | 0.73 | 0.86 | 0.84 | 1.12 |
-| comparator_tail_change | at most 5 % | **5.45** | 2.29 | 1.69 | **9.23** | 1.29 | 2.07 | 2.40 |
-| comparator_resolve | at most 1.5 ns | 1.08 | 0.71 | 0.46 | 1.11 | 0.49 | 0.67 | 0.69 |
-| comparator_kick | at most 0.25 LSB | 0.005 | 0.006 | 0.001 | 0.003 | 0.005 | 0.003 | 0.003 |
+| comparator_tail_change | at most 5 % | **5.44** | 2.30 | 1.71 | **9.21** | 1.33 | 2.09 | 2.41 |
+| comparator_resolve | at most 1.5 ns | 1.24 | 0.85 | 0.54 | 1.18 | 0.62 | 0.76 | 0.81 |
+| comparator_kick | at most 0.25 LSB | 0.004 | 0.008 | 0.003 | 0.003 | 0.011 | 0.003 | 0.003 |
+| comparator_whole_step | at most 0.25 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sar_logic_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | wakeup | at most 300 ns | 90.4 | 90.3 | 90.3 | 90.4 | 90.3 | 90.3 | 90.3 |
 | trim range, smaller side | at least 25 ps | 34.1 | 31.5 | **22.5**, extracted | 31.4 | 38.2 | 32.3 | 36.3 |
