@@ -10,6 +10,9 @@ VT2 trimsource2 0 pulse(0 {vdd} 476n 100p 100p 399.9n 800n)
 VT1 trimsource1 0 pulse(0 {vdd} 276n 100p 100p 199.9n 400n)
 VT0 trimsource0 0 pulse(0 {vdd} 176n 100p 100p 99.9n 200n)
 
+* Solve with KLU, which gives the same edges about a tenth faster on the extracted core
+.option klu
+
 .tran 5n 3250n
 
 .control
