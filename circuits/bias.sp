@@ -3,7 +3,7 @@
 .subckt bias IBIAS PD VBN VBP VDD VSS
 
 * Bias diode
-XNdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one finger of the starving mirror, 0.5 um long, since a longer one would put more than 1 pF on VBN
+XNdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 um long, since a longer one would put more than 1 pF on VBN, and kept narrow, since a diode of the mirror's finger would need four times the mirror gate for the same current
 XCdiode IBIAS VSS cap_cmim w=8u l=8u $ about 100 fF, so the diode node does not follow each kick from the mirrors, and it recharges VBN at wake-up
 
 * Power-down control

@@ -7,6 +7,7 @@ import sys
 import klayout.db as db
 
 NETLIST = "circuits/delay_line.sp"
+BIAS_NETLIST = "circuits/bias.sp"
 
 
 def netlist_sizes(path):
@@ -42,6 +43,8 @@ UNIT_CAP = (SIZES["XCunit0_0"]["w"],
 # Each letter is a pair of fingers, so each half of the row holds half of each line's fingers.
 MIRROR_PAIRS = int(SIZES["XNstarve"]["ng"]) // 4
 MIRROR_ORDER = "AB" * MIRROR_PAIRS + "dm" + "BA" * MIRROR_PAIRS
+MIRROR_FINGER = round(SIZES["XNstarve"]["w"] / SIZES["XNstarve"]["ng"], 3)
+DIODE_FINGER = netlist_sizes(BIAS_NETLIST)["XNdiode"]["w"]
 
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 OUTPUT = "build/layout/core.gds"
@@ -66,11 +69,13 @@ PLATE_Y = 7.95
 GRID = 0.005
 
 # Core channel below the lines
-TRACKS = {"TRK": -6.6, "near": -7.1, "far": -7.6, "VSS": -8.1, "VDD": -8.6, "PD": -9.1}
+TRACKS = {"TRK": -6.6, "VSS": -8.1, "VDD": -8.6, "PD": -9.1}
 LABEL_Y = -10.5
-MIRROR_Y = -13.5
-BIAS_TRACKS = {"PD": -14.3, "power_up": -14.8, "IBIAS": -15.3, "VBN": -15.8, "VBP": -16.3}
-BIAS_Y = -27.5
+MIRROR_TOP = -12.0
+TAIL_TRACKS = {"near": -10.2, "far": -11.0}
+MIRROR_Y = MIRROR_TOP - 1.0 - MIRROR_FINGER
+BIAS_TRACKS = {net: MIRROR_Y - 0.8 - 0.5 * index for index, net in enumerate(("PD", "power_up", "IBIAS", "VBN", "VBP"))}
+BIAS_Y = MIRROR_Y - 14.0
 
 
 def snap(value):
@@ -294,12 +299,27 @@ def delay_line(layout):
     for y in tracks.values():
         sheet.wire(3, [(first, y), (x - 0.6, y)])
 
+    # Shield the select tracks on a Metal3 track at VSS, tied to the rail at both ends
+    # Without it the ramp coupled 1.5 fF to the track nearest the rail, which was select0.
+    shield_y = -0.3
+    sheet.wire(3, [(first - 0.5, shield_y), (x - 0.6, shield_y)])
+    for tie_x in (first - 0.5, last + 0.1):
+        sheet.via(1, tie_x, sum(VSS_RAIL) / 2)
+        sheet.wire(2, [(tie_x, sum(VSS_RAIL) / 2), (tie_x, shield_y)])
+        sheet.via(2, tie_x, shield_y)
+
     # Output buffer
     _, ramp_x, sharp_x = inverter(sheet, x + 0.3, (0.8, 0.13, 1), (2.4, 0.13, 2), vdd_rail)
     sheet.wire(2, [(ramp_x, GATE_Y), (ramp_x, PMOS_BAR)])
     sheet.via(2, ramp_x, PMOS_BAR)
+
+    # Ramp over the units on both bars, and over the bank drivers along the VDD rail
+    # The drivers' select and deselect outputs lie on Metal2 under both bars, where the ramp would kick them.
+    jog_x = last + 0.45
     for y in (NMOS_BAR, PMOS_BAR):
-        sheet.wire(3, [(ramp_start, y), (ramp_x, y)])
+        sheet.wire(3, [(ramp_start, y), (jog_x, y)])
+    ramp_y = sum(vdd_rail) / 2
+    sheet.wire(3, [(jog_x, NMOS_BAR), (jog_x, ramp_y), (ramp_x, ramp_y), (ramp_x, PMOS_BAR)])
     _, sharp_gate_x, trkd_x = inverter(sheet, sharp_x + 0.7, (3.0, 0.13, 2), (6.0, 0.13, 4), vdd_rail)
     sheet.wire(2, [(sharp_x, GATE_Y), (sharp_gate_x, GATE_Y)])
     sheet.wire(2, [(trkd_x, NMOS_BAR), (trkd_x, PIN_Y)])
@@ -506,24 +526,23 @@ def phase_gen(core, layout):
 
 def tail_track(line, x):
     """Track of a line's tail at x: line 0 takes the near track left of the axis and line 1 right of it."""
-    return TRACKS["near"] if (x < 0) != bool(line) else TRACKS["far"]
+    return TAIL_TRACKS["near"] if (x < 0) != bool(line) else TAIL_TRACKS["far"]
 
 
 def mirror_row(core):
     """Both lines' starving mirrors, the bias diode and its copy in one interdigitated row with a dummy at each end."""
     y0 = MIRROR_Y
     units = "x" + MIRROR_ORDER + "x"
-    fingers = [1 if kind in "dm" else 2 for kind in units]
-    widths = [Device.pcell(core.layout, "nmos", 0.5 * count, 0.5, count)[1].width() for count in fingers]
+    shapes = [(1, DIODE_FINGER) if kind in "dm" else (2, MIRROR_FINGER) for kind in units]
+    widths = [Device.pcell(core.layout, "nmos", finger * count, 0.5, count)[1].width() for count, finger in shapes]
     total = sum(widths) + 0.34 * (len(units) - 1)
     x = -total / 2
     rail = (y0 + VSS_RAIL[0], y0 + VSS_RAIL[1])
-    top = y0 + 1.5
+    top = MIRROR_TOP
     gate_y = top + 0.33
     line = []
-    for kind in units:
-        fingers = 1 if kind in "dm" else 2
-        device = Device(core, "nmos", x, 0.5 * fingers, 0.5, fingers, edge=top)
+    for kind, (fingers, finger) in zip(units, shapes):
+        device = Device(core, "nmos", x, finger * fingers, 0.5, fingers, edge=top)
         sources = [0] if fingers == 1 else [0, 2]
         device.to_rail(sources + ([1] if kind == "x" else []), rail[1])
         contact_x = (device.polys[0].center().x + device.polys[-1].center().x) / 2
@@ -700,7 +719,7 @@ def core_layout():
         trk_x = pin(channel, "TRK")
         drop(trk_x, TRACKS["TRK"])
         core.wire(3, [(placed[f"TRK{channel}"][1], TRACKS["TRK"]), (trk_x, TRACKS["TRK"])])
-        drop(pin(channel, "tail"), TRACKS["near"])
+        drop(pin(channel, "tail"), TAIL_TRACKS["near"])
         drop(pin(channel, "VSS"), TRACKS["VSS"])
         drop(pin(channel, "VDD"), TRACKS["VDD"])
         for bank in range(5):
@@ -718,13 +737,13 @@ def core_layout():
 
     # Tail tracks, which change places under the axis so that each line's tail sees the same wiring
     for side in (-1, 1):
-        for y in (TRACKS["near"], TRACKS["far"]):
-            reach = max(offset + pins["tail"], mirror_half) if y == TRACKS["near"] else mirror_half
+        for y in (TAIL_TRACKS["near"], TAIL_TRACKS["far"]):
+            reach = max(offset + pins["tail"], mirror_half) if y == TAIL_TRACKS["near"] else mirror_half
             core.wire(3, [(side * reach, y), (side * 0.6, y)])
-    core.via(3, -0.6, TRACKS["near"])
-    core.via(3, 0.6, TRACKS["far"])
-    core.wire(4, [(-0.6, TRACKS["near"]), (0.6, TRACKS["near"]), (0.6, TRACKS["far"])])
-    core.wire(3, [(-0.6, TRACKS["far"]), (0.0, TRACKS["far"]), (0.0, TRACKS["near"]), (0.6, TRACKS["near"])])
+    core.via(3, -0.6, TAIL_TRACKS["near"])
+    core.via(3, 0.6, TAIL_TRACKS["far"])
+    core.wire(4, [(-0.6, TAIL_TRACKS["near"]), (0.6, TAIL_TRACKS["near"]), (0.6, TAIL_TRACKS["far"])])
+    core.wire(3, [(-0.6, TAIL_TRACKS["far"]), (0.0, TAIL_TRACKS["far"]), (0.0, TAIL_TRACKS["near"]), (0.6, TAIL_TRACKS["near"])])
 
     # Phase generator rails joined to the lines' rails
     line_vdd = line_rail[0] + 0.25
