@@ -245,16 +245,47 @@ Tail headroom at the slow crossed corners (open)
    ``make crossed`` found the preamplifier tail losing 5.45 percent of its current at ss_low_hot and 9.23 percent at ss_fast_passives, against the 5 percent of ``comparator_tail_change``. Both corners run slow devices at 1.08 V, and the cause is the one at slow_cold (above). The case stands in ``signoff/pending`` under the row ``comparator_tail_change``. With the second preamplifier stage the two changes are 5.44 and 9.21 percent, and at all seven crossed corners the comparator decides every small input correctly at the whole-circuit tolerances with 0.1 ns steps, resolving in 1.24 ns or less.
 
 Time step too small at the bias diode
-   The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier and the present delay line, so the cause was not searched further.
+   The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier line and the line of 132-finger mirrors, so the cause was not searched further. With the short mirror row, a nominal delay run of the extracted core at tt stopped the same way at 2.025 us (attempt 2 under Trim steps of the extracted core, below), while the same run with the present mirror ran to its end.
 
 Trim range of the extracted core at ff_high_cold (open)
-   On the extracted core with the present delay line, the delay bench at ff_high_cold gives a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The extraction gives steps about 13 percent smaller than the schematic at slow_cold, where the five samples give 28.48 to 31.51 ps, and why is not found yet. The case stands in ``signoff/pending`` under the row ``trim_range``.
+   On the extracted core with the 132-finger mirror row, the delay bench at ff_high_cold gave a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The extraction gives steps about 13 percent smaller than the schematic at slow_cold, where the five samples give 28.48 to 31.51 ps, and why is not found yet. The case stands in ``signoff/pending`` under the row ``trim_range``.
 
 Core layout
 -----------
 
-Trim steps of the extracted core (open)
-   With the resized delay line, the delay bench of the extracted core gives steps about 13 percent smaller than the schematic at slow_cold and about a quarter smaller at fast_hot. Five mismatch samples at slow_cold give ranges of 28.48 to 31.51 ps and largest steps of 2.41 to 2.76 ps, against 33.12 to 36.78 ps and 2.31 to 2.76 ps on the schematic. At fast_hot they give ranges of 20.20 to 22.63 ps against the 25 ps of ``trim_range``, with largest steps of 1.65 to 1.81 ps. The extraction is C only, so it adds wiring capacitance and no resistance, and a unit's step should not shrink with it, so the cause is not found yet. A smaller starving current alone cannot mend it, since the slow_cold steps would then pass 3 ps. The row ``trim_range`` stands in ``signoff/pending`` at fast_hot.
+Trim steps of the extracted core
+   With the resized delay line, the delay bench of the extracted core gave steps about 13 percent smaller than the schematic at slow_cold and about a quarter smaller at fast_hot. Five mismatch samples at fast_hot gave ranges of 20.20 to 22.63 ps against the 25 ps of ``trim_range``, and five at tt gave 23.79 to 26.17 ps. The extraction showed two causes. The starving mirrors of both lines shared one row of 132 finger pairs about 400 um long, and each line's tail ran the whole row, so each tail carried 130 fF of wiring against about 25 fF of junction in the schematic. The tail sits at VSS between edges, so each edge began by sharing the ramp's charge with it, whatever the code. The ramp also coupled 28 fF to its bank select and deselect lines. Most of it scales with the bank, but 1.5 fF of it reached the select0 track, the one beside the VSS rail, and the ramp ran over the bank drivers' output bars, which put an error at the carry from code 15 to code 16.
+
+   The mirrors are now one short row of 32 fingers a line, 1.78 um wide, interdigitated about the bias diode and its copy at the centre. The two tail tracks lie just above the row and change places under the axis, and each tail carries 22 to 23 fF of wiring. A Metal3 track at VSS between the VSS rail and the select tracks takes the coupling that reached select0, and the ramp crosses the bank drivers along the VDD rail. The diode keeps its 0.5 um finger, since a diode of the mirror's finger would need four times the mirror gate on VBN for the same current. A wide finger carries more current for its width than the diode's narrow one, by about 8 percent at tt and 18 percent at slow_cold, and 1 percent less at fast_hot, in DC runs of the diode and one line's mirror alone with 0.35 V on the mirror's drain. The spread of the step between corners is therefore smaller than with narrow fingers.
+
+   Each attempt was judged by ``signoff sim signoff/wilca.toml delay`` on the extracted core, first with nominal devices. The table gives the smaller side of the range, and the largest and smallest steps with the codes between which they lie.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 8 32 20 20 20
+
+      * - Attempt
+        - Change
+        - fast_hot
+        - slow_cold
+        - tt
+      * - 1
+        - 32 fingers of 1.93 um a line, which carry at tt what 132 fingers of 0.5 um did, and tails still on the channel's tracks, 42 fF each
+        - 24.82 ps, steps 2.31 ps (13 to 14) and 1.28 ps (22 to 23)
+        - 28.08 ps, steps 2.52 ps (11 to 12) and 1.45 ps (22 to 23)
+        - not run
+      * - 2
+        - As 1 with the tail tracks beside the row, 23 fF each, the select tracks shielded and the ramp along the VDD rail over the drivers
+        - 25.18 ps, steps 2.08 ps (15 to 16) and 1.53 ps (22 to 23)
+        - 28.32 ps, steps 2.23 ps (0 to 1) and 1.67 ps (24 to 25)
+        - stopped at 2.025 us with a time step too small at IBIAS
+      * - 3
+        - As 2 with 32 fingers of 1.78 um, 8 percent less current at tt in the same DC runs
+        - 27.31 ps, steps 2.26 ps (15 to 16) and 1.65 ps (19 to 20)
+        - 30.27 ps, steps 2.69 ps (15 to 16) and 1.80 ps (25 to 26)
+        - 28.38 ps, steps 2.29 ps (8 to 9) and 1.43 ps (29 to 30)
+
+   Attempt 1 left the fast_hot range under 25 ps with nominal devices, since the tails still ran 80 um of track beside each other and the TRK track. Attempt 2 cut the tails to 23 fF but gained only 0.4 ps at fast_hot, which left no room for mismatch, as five samples had spread the range over 2.4 ps before. Its tt run stopped at a CLKS edge with ngspice naming the diode's node, as the schematic core once did at ff_high_cold (above), and the same run of attempt 3 ran to its end. Attempt 3 lowers the mirror current, which raised the range by 8.5 percent at fast_hot and 6.9 percent at slow_cold. With nominal devices the carry from code 15 to code 16 still gives the largest step at fast_hot and slow_cold, about 0.25 and 0.45 ps above its neighbours.
 
 Ideal wire loads in the core netlist
    The core netlist carried estimated wire loads of 5 to 20 fF as ideal capacitors, and the layout's LVS refused them as elements that cannot be drawn. Written as the kit's ``cparasitic`` they were refused the same way. The estimates are gone from the core netlist, since the extracted core now carries its own wiring.

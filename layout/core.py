@@ -71,6 +71,9 @@ GRID = 0.005
 # Core channel below the lines
 TRACKS = {"TRK": -6.6, "VSS": -8.1, "VDD": -8.6, "PD": -9.1}
 LABEL_Y = -10.5
+
+# Mirror row under the channel, its tail tracks just above it
+# Each tail track runs only across the row, and its drops are short, since each edge begins by charging the tail.
 MIRROR_TOP = -12.0
 TAIL_TRACKS = {"near": -10.2, "far": -11.0}
 MIRROR_Y = MIRROR_TOP - 1.0 - MIRROR_FINGER
