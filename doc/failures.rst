@@ -247,8 +247,8 @@ Tail headroom at the slow crossed corners (open)
 Time step too small at the bias diode
    The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier line and the line of 132-finger mirrors, so the cause was not searched further. With the short mirror row, a nominal delay run of the extracted core at tt stopped the same way at 2.025 us (attempt 2 under Trim steps of the extracted core, below), while the same run with the present mirror ran to its end.
 
-Trim range of the extracted core at ff_high_cold (open)
-   On the extracted core with the 132-finger mirror row, the delay bench at ff_high_cold gave a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The extraction gives steps about 13 percent smaller than the schematic at slow_cold, where the five samples give 28.48 to 31.51 ps, and why is not found yet. The case stands in ``signoff/pending`` under the row ``trim_range``.
+Trim range of the extracted core at ff_high_cold
+   On the extracted core with the 132-finger mirror row, the delay bench at ff_high_cold gave a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The cause was the tail wiring of the long mirror row (Trim steps of the extracted core, below). With the short row, a nominal run of ``signoff sim signoff/crossed.toml delay`` at ff_high_cold on the extracted core gives 28.21 ps, with steps of 1.68 to 2.29 ps and an insertion delay of 0.241 ns.
 
 Core layout
 -----------
@@ -286,6 +286,30 @@ Trim steps of the extracted core
         - 28.38 ps, steps 2.29 ps (8 to 9) and 1.43 ps (29 to 30)
 
    Attempt 1 left the fast_hot range under 25 ps with nominal devices, since the tails still ran 80 um of track beside each other and the TRK track. Attempt 2 cut the tails to 23 fF but gained only 0.4 ps at fast_hot, which left no room for mismatch, as five samples had spread the range over 2.4 ps before. Its tt run stopped at a CLKS edge with ngspice naming the diode's node, as the schematic core once did at ff_high_cold (above), and the same run of attempt 3 ran to its end. Attempt 3 lowers the mirror current, which raised the range by 8.5 percent at fast_hot and 6.9 percent at slow_cold. With nominal devices the carry from code 15 to code 16 still gives the largest step at fast_hot and slow_cold, about 0.25 and 0.45 ps above its neighbours.
+
+   Attempt 3 meets the three rows. Runs of the same bench with five mismatch samples at each corner, on the extracted core, give the figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Range, smaller side
+        - Largest step
+        - Smallest step
+      * - tt
+        - 26.44 to 28.72 ps, smallest at sample 2
+        - 2.25 to 2.52 ps, largest at sample 5 (15 to 16)
+        - 1.33 to 1.57 ps
+      * - slow_cold
+        - 28.64 to 30.76 ps, smallest at sample 2
+        - 2.32 to 2.69 ps, largest at sample 5 (15 to 16)
+        - 1.44 to 1.80 ps
+      * - fast_hot
+        - 25.36 to 27.56 ps, smallest at sample 2
+        - 2.10 to 2.29 ps, largest at sample 5 (15 to 16)
+        - 1.45 to 1.59 ps
+
+   The carry from code 15 to code 16 holds the largest step in nine of the fifteen samples, so some of its error remains. The fast_hot range keeps 0.36 ps of margin at sample 2.
 
 Ideal wire loads in the core netlist
    The core netlist carried estimated wire loads of 5 to 20 fF as ideal capacitors, and the layout's LVS refused them as elements that cannot be drawn. Written as the kit's ``cparasitic`` they were refused the same way. The estimates are gone from the core netlist, since the extracted core now carries its own wiring.

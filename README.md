@@ -20,7 +20,7 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run of the present configuration on a clean clone, on the extracted core with a largest step of 50 ps, and the trim and wakeup rows from the same CI run, also on the extracted core. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -28,10 +28,10 @@ Most figures below come from the schematic netlists, with nominal devices unless
 | sine_every_corner, extracted core | at least 54 dB | 57.40 dB | 54.75 dB | 54.68 dB | met |
 | active_power (VDD 144.1, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 163.2 uW | 133.1 uW | 205.1 uW | met at tt, controller not included |
 | sign_decision, margin (D at code - 2 and + 2: 2.25 and -2.50 LSB at tt) | at least 0.25 LSB | 2.25 LSB | 1.75 LSB | 2.00 LSB | met |
-| trim_range, five mismatch samples a corner, extracted core | at least 25 ps | 23.79 ps, smallest | 28.48 ps, smallest | 20.20 ps, smallest | not met at tt and fast_hot |
-| trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.50 ps, largest | 2.76 ps, largest | 1.81 ps, largest | met |
-| trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | 1.08 ps, smallest | 1.35 ps, smallest | 1.18 ps, smallest | met |
-| wakeup, extracted core | at most 300 ns | 190.2 to 190.5 ns at the three corners | | | met |
+| trim_range, five mismatch samples a corner, extracted core | at least 25 ps | 26.44 ps, smallest | 28.64 ps, smallest | 25.36 ps, smallest | met |
+| trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.52 ps, largest | 2.69 ps, largest | 2.29 ps, largest | met |
+| trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | 1.33 ps, smallest | 1.44 ps, smallest | 1.45 ps, smallest | met |
+| wakeup, extracted core | at most 300 ns | 190.3 ns | 190.4 ns | 190.3 ns | met |
 | powerdown_current at 70 C (stretch) | at most 2 uA | 1.20 uA | 0.17 uA | 1.17 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
@@ -64,7 +64,7 @@ The locked corners pair slow devices with cold and low supply, and fast devices 
 | sf | sf | 1.2 V | 27 C | typical |
 | fs | fs | 1.2 V | 27 C | typical |
 
-The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again on the extracted core with the present delay line, whose unit gates and starving mirror were resized after the other runs. Together they took about 200 processor minutes.
+The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again, with nominal devices, on the extracted core of the present drawing, whose unit gates and starving mirrors were resized and redrawn after the other runs. Together they took about 200 processor minutes.
 
 | Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_fast_passives | ff_slow_passives | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -77,13 +77,13 @@ The table below comes from two `signoff sim signoff/crossed.toml` runs of the sc
 | comparator_kick | at most 0.25 LSB | 0.005 | 0.006 | 0.001 | 0.003 | 0.005 | 0.003 | 0.003 |
 | sar_logic_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | wakeup | at most 300 ns | 90.4 | 90.3 | 90.3 | 90.4 | 90.3 | 90.3 | 90.3 |
-| trim range, smaller side | at least 25 ps | 34.1 | 31.5 | **22.5**, extracted | 31.4 | 38.2 | 32.3 | 36.3 |
-| trim step, largest | at most 3 ps | 2.52 | 2.32 | 2.12, extracted | 2.25 | 2.62 | 2.34 | 2.57 |
-| trim step, smallest | at least 0.1 ps | 1.95 | 1.68 | 1.17, extracted | 1.69 | 2.31 | 1.84 | 2.05 |
-| insertion delay | at most 0.5 ns | 0.378 | 0.276 | 0.213, extracted | 0.375 | 0.240 | 0.284 | 0.288 |
+| trim range, smaller side | at least 25 ps | 34.1 | 31.5 | 28.2, extracted | 31.4 | 38.2 | 32.3 | 36.3 |
+| trim step, largest | at most 3 ps | 2.52 | 2.32 | 2.29, extracted | 2.25 | 2.62 | 2.34 | 2.57 |
+| trim step, smallest | at least 0.1 ps | 1.95 | 1.68 | 1.68, extracted | 1.69 | 2.31 | 1.84 | 2.05 |
+| insertion delay | at most 0.5 ns | 0.378 | 0.276 | 0.241, extracted | 0.375 | 0.240 | 0.284 | 0.288 |
 | powerdown_current at 70 C | at most 2 uA | 0.21 | 0.83 | 1.15 | 0.25 | 1.14 | 1.16 | 0.72 |
 
-Three figures miss. The preamplifier tail loses 5.45 and 9.23 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core with the present delay line gives a trim range of 22.5 ps at ff_high_cold, where the earlier line with minimum unit gates gave 38.2 ps on its extraction but a largest step of 3.46 ps. The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while both extracted runs ran to their end. The tail and range misses stand in `signoff/pending` under the rows comparator_tail_change and trim_range.
+Two figures miss. The preamplifier tail loses 5.45 and 9.23 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core with the short mirror row gives a trim range of 28.2 ps at ff_high_cold, where the long row of 132 finger pairs gave 22.5 ps. The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while the extracted runs ran to their end. The tail misses stand in `signoff/pending` under the row comparator_tail_change.
 
 ## Getting started
 
@@ -106,7 +106,7 @@ make test
 
 ## Core layout
 
-The core is drawn by `layout/core.py` from the kit's PCells and standard cells, with hand-placed straight wires. The phase generator's cells sit in one row on the axis, and the two delay lines lie either side of it as mirror images, each with its input at the inner end and TRKD leaving at the outer end. Both TRKD wires therefore have the same length. Each line holds its 31 trim units in one row in the order of their banks, bank 4 at every other place and bank 0 at the centre, with a dummy unit at each end and a row of unit caps on one grounded Metal5 sheet above them. Under the channel of tracks, the starving mirrors of both lines share one short row of 32 finger pairs with the bias diode and its copy at the centre and a dummy pair at each end. The pairs of the two lines alternate, so each half of the row holds half of each line's fingers. Each line's tail runs from its series switch down to one of two tracks just above the row, and the two tracks change places under the axis, so both tails see the same wiring. The ramp runs over the trim units on two Metal3 bars and crosses the bank drivers along the VDD rail, clear of their outputs, and a Metal3 track at VSS lies between the VSS rail and the bank select tracks. The bias block lies below the mirror row.
+The core is drawn by `layout/core.py` from the kit's PCells and standard cells, with hand-placed straight wires. The phase generator's cells sit in one row on the axis, and the two delay lines lie either side of it as mirror images, each with its input at the inner end and TRKD leaving at the outer end. Both TRKD wires therefore have the same length. Each line holds its 31 trim units in one row in the order of their banks, bank 4 at every other place and bank 0 at the centre, with a dummy unit at each end and a row of unit caps on one grounded Metal5 sheet above them. Under the channel of tracks, the starving mirrors of both lines share one short row of 32 pairs of 1.78 um fingers, with the bias diode and its copy at the centre and a dummy pair at each end. The diode and its copy keep their 0.5 um finger, since a diode of the mirror's finger would need four times the mirror gate on VBN for the same current. The pairs of the two lines alternate, so each half of the row holds half of each line's fingers. Each line's tail runs from its series switch down to one of two tracks just above the row, and the two tracks change places under the axis, so both tails see the same wiring. The ramp runs over the trim units on two Metal3 bars and crosses the bank drivers along the VDD rail, clear of their outputs, and a Metal3 track at VSS lies between the VSS rail and the bank select tracks. The bias block lies below the mirror row.
 
 ![Layout of the core](doc/core_layout.png)
 
@@ -129,7 +129,13 @@ signoff run signoff/core.toml
 | core_skew, at code 16 on both lines, -1 to 1 ps | 0.1 ps at tt, 0.2 ps at slow_cold, 0.1 ps at fast_hot |
 | planted fault, one mirror pair given to the wrong line | caught, 13.9 to 17.5 ps |
 
-The delay, wakeup, sine and sign benches of `signoff/wilca.toml` simulate the extracted core, and the sign bench's short core runs do so too. Runs of the delay bench with five mismatch samples on the extraction give ranges of 28.48 to 31.51 ps and largest steps of 2.41 to 2.76 ps at slow_cold, and ranges of 20.20 to 22.63 ps with largest steps of 1.65 to 1.81 ps at fast_hot, where `trim_range` asks for 25 ps. The extraction's steps are about 13 percent smaller than the schematic's at slow_cold and a quarter smaller at fast_hot, for a reason not found yet. The insertion delay on the extraction is at most 0.430 ns at slow_cold and 0.217 ns at fast_hot, and the wakeup bench gives 190.5 ns at slow_cold, where the larger starving mirrors put 2.75 times the gate on VBN.
+The delay, wakeup, sine and sign benches of `signoff/wilca.toml` simulate the extracted core, and the sign bench's short core runs do so too. In the extraction each tail carries 22 to 23 fF of wiring, where the long row of 132 finger pairs gave it 130 fF. Runs of the delay bench with five mismatch samples on the extraction give the ranges and steps in the table below, on the smaller side of code 16. The largest step lies at the carry from code 15 to code 16 in nine of the fifteen samples. The wakeup bench gives 190.3 to 190.4 ns at the three corners.
+
+| Corner | Range | Largest step | Smallest step | Insertion delay |
+|---|---|---|---|---|
+| tt | 26.44 to 28.72 ps | 2.25 to 2.52 ps | 1.33 to 1.57 ps | 0.293 to 0.297 ns |
+| slow_cold | 28.64 to 30.76 ps | 2.32 to 2.69 ps | 1.44 to 1.80 ps | 0.408 to 0.412 ns |
+| fast_hot | 25.36 to 27.56 ps | 2.10 to 2.29 ps | 1.45 to 1.59 ps | 0.235 to 0.239 ns |
 
 | Port | Layer | Place |
 |---|---|---|
@@ -149,8 +155,9 @@ The whole circuit holds about 1,800 PSP103 transistors, and each costs about 11.
 | sign run, one trim code, every corner | 1.15 us | 48.6 to 50.6 min | 42.3 to 44.4 min |
 | correct code for the sign bench | 32 frames, then 3 frames | 11 to 12 min | 2.0 to 2.9 min |
 | comparator bench, one corner or sample | | short | 3.5 to 5.5 min |
+| delay bench, extracted core, one corner or sample | 3.25 us | not recorded | 7.1 to 10.9 min |
 
-The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 50 ps, which lets gear follow the regeneration of a nearly balanced comparator latch, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The processor times above come from the CI run of the extracted core with a largest step of 50 ps, which took 112 minutes of wall time and 839.4 processor minutes on eight cores, with up to fourteen runs sharing them. Sine segments and sign runs are over the 35 minutes that the plan gives a whole-circuit run, and CI is over its 100 minutes. With a largest step of 0.1 ns and the schematic core, the same runs took 22.1 to 25.0 and 26.2 to 28.4 processor minutes. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. CI runs the same `signoff run` on every core of its machine, eight on the build machine, and prints its own wall and processor time at the end.
+The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 50 ps, which lets gear follow the regeneration of a nearly balanced comparator latch, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The delay bench's times come from the runs of the short mirror row in the Core layout section, with up to five runs sharing eight cores with other work. The other processor times above come from the CI run of the extracted core with a largest step of 50 ps, which took 112 minutes of wall time and 839.4 processor minutes on eight cores, with up to fourteen runs sharing them. Sine segments and sign runs are over the 35 minutes that the plan gives a whole-circuit run, and CI is over its 100 minutes. With a largest step of 0.1 ns and the schematic core, the same runs took 22.1 to 25.0 and 26.2 to 28.4 processor minutes. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. CI runs the same `signoff run` on every core of its machine, eight on the build machine, and prints its own wall and processor time at the end.
 
 ## Repository
 
