@@ -106,9 +106,19 @@ The plan of WILCA was reviewed before design work by reviewers who had no part i
      - Five mismatch samples at slow_cold gave a largest trim step of 4.33 ps against 3 ps.
      - Major
      - The unit gates are four times minimum with minimum dummies, and the starving mirror has 132 fingers. Fifteen mismatch samples give a largest step of 2.76 ps.
-     - The trim_step row, met at every corner and sample on the schematic, and at slow_cold and fast_hot with five samples each on the extracted core (at most 2.76 ps). On the extraction the steps are smaller, and trim_range stands in ``signoff/pending`` at fast_hot (20.20 to 22.63 ps against 25 ps).
+     - The trim_step row, met at every corner and sample on the schematic, and with five samples at every corner on the extracted core of the short mirror row of R10 (at most 2.69 ps, at slow_cold).
    * - R9
      - CI took 6,904 s and 839 processor minutes on 8 cores, against a hard limit of 7,200 s, before the model, agreement, controller benches and flow, which add about 110 processor minutes. The whole-circuit runs took 480 of the 839, because their step was held to 50 ps. At 0.1 ns the latch behind a preamplifier of gain about 2 was integrated with steps of three of its 35 ps time constants, and inputs of up to 0.98 mV were decided the wrong way at fast_hot.
      - Critical
      - A second preamplifier stage (a 2u/0.2u pair on a 10 uA tail with 100 um loads, shorted after each decision) for a gain of 5.0 to 7.0 at 0.50 V, NMOS latch devices of 0.4 um that slow the regeneration at fast_hot to about 67 ps, and the whole-circuit decks back at 0.1 ns steps.
      - The comparator_whole_step row (at most 0.25 mV decided wrongly at the whole-circuit tolerances with 0.1 ns steps), met at every corner, and at most 0.01 mV in the five mismatch samples at tt that the offset row runs. The sine_typical, sine_every_corner and sign_decision rows at 0.1 ns. The processor time of each bench, which .ci/run prints as a table.
+   * - R10
+     - trim_range failed on the extracted core, at tt too (24.69 ps at tt and 21.41 ps at fast_hot with nominal devices, against 25 ps). Each line's tail node, between the series switch and the starving mirror, carried 130 fF of wiring where the schematic has about 25 fF of junction, because both mirrors shared one row of 132 finger pairs about 330 um long. The tail sits at VSS between edges, so each edge began by sharing the ramp's charge with it.
+     - Critical
+     - The mirrors are drawn as one short row of 32 pairs of 1.78 um fingers (about 83 um), with the tails on two tracks just above it that swap places under the axis, for 22 to 23 fF of wiring on each tail. The mirror was lowered from 132 fingers of 0.5 um to 32 of 1.78 um, which moves the steps for the spread between corners.
+     - The trim_range, trim_step and trim_monotonic rows with five samples at every corner on the extracted core. The delay bench gives ranges of 26.44 ps at tt, 28.64 ps at slow_cold and 25.36 ps at fast_hot at their smallest. The delay_insertion row, whose nominal runs print every code's step.
+   * - R11
+     - Each ramp coupled 28 fF to its bank select and deselect lines, 8 fF of it to select4, and the small bank drivers let the ramp kick those lines. The carry from code 15 to 16 carried a systematic error (2.32 ps at slow_cold against neighbours near 1.9 ps).
+     - Major
+     - The ramp crosses the bank drivers along the VDD rail, clear of their outputs, and a grounded Metal3 track lies between the VSS rail and the bank select tracks. The coupling to the select lines fell to 24.5 fF and now scales with the bank.
+     - The trim_step row and the delay bench's printed steps for all 31 codes. The carry from code 15 to 16 still holds the largest step in nine of the fifteen samples, at most 2.69 ps, and about 0.45 ps over its neighbours at slow_cold with nominal devices, so the finding is reduced and not removed.

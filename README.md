@@ -64,7 +64,7 @@ The locked corners pair slow devices with cold and low supply, and fast devices 
 | sf | sf | 1.2 V | 27 C | typical |
 | fs | fs | 1.2 V | 27 C | typical |
 
-The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again, with nominal devices, on the extracted core of the present drawing, whose unit gates and starving mirrors were resized and redrawn after the other runs. Together they took about 200 processor minutes.
+The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again, with nominal devices, on the extracted core of the present drawing, whose unit gates and starving mirrors were resized and redrawn after the other runs. The comparator rows come from a third run, of the comparator bench alone with the two-stage comparator, at all seven corners. Together they took about 225 processor minutes. The wakeup figures, and the trim and insertion figures at the other six corners, come from the schematic core of the earlier configuration and were not run again.
 
 | Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_fast_passives | ff_slow_passives | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The table below comes from two `signoff sim signoff/crossed.toml` runs of the sc
 | insertion delay | at most 0.5 ns | 0.378 | 0.276 | 0.241, extracted | 0.375 | 0.240 | 0.284 | 0.288 |
 | powerdown_current at 70 C | at most 2 uA | 0.21 | 0.83 | 1.15 | 0.25 | 1.14 | 1.16 | 0.72 |
 
-Two figures miss. The preamplifier tail loses 5.45 and 9.23 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core with the short mirror row gives a trim range of 28.2 ps at ff_high_cold, where the long row of 132 finger pairs gave 22.5 ps. The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while the extracted runs ran to their end. The tail misses stand in `signoff/pending` under the row comparator_tail_change.
+Two figures miss. The preamplifier tail loses 5.44 and 9.21 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core with the short mirror row gives a trim range of 28.2 ps at ff_high_cold, where the long row of 132 finger pairs gave 22.5 ps. The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while the extracted runs ran to their end. The tail misses stand in `signoff/pending` under the row comparator_tail_change.
 
 ## Getting started
 
