@@ -238,6 +238,9 @@ Misses at fast_hot
 
    The comparator is unchanged. With the step limited to 40 ps the fast_hot sine gave 57.44 dB, and its two segments took 37.9 and 38.6 processor minutes, where they took about 25 with 0.1 ns steps. That is over the 35 minutes planned for a whole-circuit run, so the whole-circuit decks now limit the step to 50 ps, below the 60 ps that decided every input correctly. The comparator bench runs its first four segments a second time at the whole-circuit tolerances with 50 ps steps, and prints the largest small input decided the wrong way. With 40 ps steps that run decided every small input correctly at every corner, and with 0.1 ns steps it took inputs of up to 0.98 mV the wrong way at fast_hot.
 
+Typical-corner SINAD after the short mirror row (open)
+   In the CI run on a clean clone after the starving mirrors were redrawn as a short row of 32 wide fingers, the sine bench gave 55.88 dB at tt against the 57 dB of ``sine_typical``, with 56.35 dB at slow_cold and 57.04 dB at fast_hot. The same bench on the earlier core, with the two-stage comparator and 0.1 ns steps, gave 57.40, 55.35 and 54.12 dB. The mirror change moves each line's starving current and insertion delay, and core_skew at code 16 stays within 0.2 ps, so the cause is not found yet. The row stands in ``signoff/pending``.
+
 Crossed corners
 ---------------
 

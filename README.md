@@ -150,15 +150,33 @@ The delay, wakeup, sine and sign benches of `signoff/wilca.toml` simulate the ex
 
 The whole circuit holds about 1,800 PSP103 transistors, and each costs about 11.5 us per Newton iteration on the build machine. The clock edges set the density of time points, so a run costs about the same per simulated nanosecond in reset as in conversion. The first cut held about 2,400, 1,600 of them in its two SAR logic blocks.
 
-| Run | Simulated | Processor time, first cut | Processor time, now |
-|---|---|---|---|
-| sine segment, sixteen samples, every corner | 970 ns | 42 to 45 min | 35.8 to 38.3 min |
-| sign run, one trim code, every corner | 1.15 us | 48.6 to 50.6 min | 42.3 to 44.4 min |
-| correct code for the sign bench | 32 frames, then 3 frames | 11 to 12 min | 2.0 to 2.9 min |
-| comparator bench, one corner or sample | | short | 3.5 to 5.5 min |
-| delay bench, extracted core, one corner or sample | 3.25 us | not recorded | 7.1 to 10.9 min |
+The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 0.1 ns, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The comparator's second preamplifier stage and its slower latch let gear decide every input of 0.25 mV and more the right way with 0.1 ns steps, which the row comparator_whole_step holds. Before it, the decks needed 50 ps steps. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. The delay sweep solves with KLU, which gives the same edges about a tenth faster on the extracted core.
 
-The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 50 ps, which lets gear follow the regeneration of a nearly balanced comparator latch, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. Every command bench prints each run's processor time, and `.ci/run` prints the wall and processor time of the whole run. The delay bench's times come from the runs of the short mirror row in the Core layout section, with up to five runs sharing eight cores with other work. The other processor times above come from the CI run of the extracted core with a largest step of 50 ps, which took 112 minutes of wall time and 839.4 processor minutes on eight cores, with up to fourteen runs sharing them. Sine segments and sign runs are over the 35 minutes that the plan gives a whole-circuit run, and CI is over its 100 minutes. With a largest step of 0.1 ns and the schematic core, the same runs took 22.1 to 25.0 and 26.2 to 28.4 processor minutes. A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. CI runs the same `signoff run` on every core of its machine, eight on the build machine, and prints its own wall and processor time at the end.
+| Run | Simulated | Processor time at 50 ps steps | Processor time now |
+|---|---|---|---|
+| sine segment, sixteen samples, every corner | 970 ns | 35.8 to 38.3 min | see the table below |
+| sign run, one trim code, every corner | 1.15 us | 42.3 to 44.4 min | see the table below |
+| delay bench, extracted core, one corner or sample | 3.25 us | not recorded | about 9.7 min on average |
+
+Every bench prints the processor time of each of its runs, and `.ci/run` prints the table below at the end of each run, with the wall and processor time of the whole run. The table comes from the last CI run on a clean clone, which took 63 minutes of wall time and 493.5 processor minutes on eight cores. The plan holds CI to about 620 processor minutes before the behavioural model, its agreement bench, the controller's benches and the flow are added, so that all of them fit in about 95 minutes. A "Runs" entry counts a bench's run folders, and "ngspice runs" the simulator runs within them.
+
+| Bench | Runs | ngspice runs | Processor minutes |
+|---|---|---|---|
+| delay | 18 | 18 | 175.4 |
+| sign | 3 | 9 | 146.2 |
+| sine | 3 | 6 | 118.4 |
+| comparator | 8 | 8 | 21.1 |
+| wakeup | 3 | 3 | 13.3 |
+| sar_logic | 3 | 3 | 6.2 |
+| standby | 3 | 3 | 5.5 |
+| bootstrap | 3 | 3 | 2.5 |
+| core | 3 | 3 | 1.1 |
+| core, fault mirror_order_slip | 3 | 3 | 1.1 |
+| cdac | 3 | 3 | 0.9 |
+| cdac, fault msb_bank_short | 3 | 3 | 0.7 |
+| total | 56 | 65 | 492.3 |
+
+A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. The figures at 50 ps steps come from the CI run of the earlier comparator on the extracted core, which took 112 minutes and 839.4 processor minutes.
 
 ## Repository
 
