@@ -154,8 +154,8 @@ The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 
 
 | Run | Simulated | Processor time at 50 ps steps | Processor time now |
 |---|---|---|---|
-| sine segment, sixteen samples, every corner | 970 ns | 35.8 to 38.3 min | see the table below |
-| sign run, one trim code, every corner | 1.15 us | 42.3 to 44.4 min | see the table below |
+| sine segment, sixteen samples, every corner | 970 ns | 35.8 to 38.3 min | 19.7 min on average |
+| sign run, one trim code, every corner | 1.15 us | 42.3 to 44.4 min | 48.7 min a corner for both runs and the code search |
 | delay bench, extracted core, one corner or sample | 3.25 us | not recorded | about 9.7 min on average |
 
 Every bench prints the processor time of each of its runs, and `.ci/run` prints the table below at the end of each run, with the wall and processor time of the whole run. The table comes from the last CI run on a clean clone, which took 63 minutes of wall time and 493.5 processor minutes on eight cores. The plan holds CI to about 620 processor minutes before the behavioural model, its agreement bench, the controller's benches and the flow are added, so that all of them fit in about 95 minutes. A "Runs" entry counts a bench's run folders, and "ngspice runs" the simulator runs within them.
