@@ -1,6 +1,6 @@
 # WILCA
 
-WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
+WILCA is a two-way time-interleaved 10-bit SAR ADC converting at 20 MS/s on IHP SG13G2, for the receive channel of a duty-cycled ultrasound imaging chip. Two identical channels each convert at 10 MS/s. At power-on the converter trims its own timing skew by foreground extraction from the sign of the input's derivative. Channel 1's sampling edge passes through a 5-bit current-starved delay line whose trim switches binary-weighted MIM loads in steps of about 2.2 ps, and a SystemVerilog controller searches the trim code with a 110 MHz calibration tone. While INVERT is low, the tone must rise through zero at channel 0's sampling instants, which follow the CLKS rising edges at which PHASE is high by the delay line's insertion delay, within 30 degrees referred to the sampling instant, and it is inverted while INVERT is high. A tone that falls there reverses every decision, and the search runs to the wrong end of the trim range. The benches drive it at 0.89 V peak differential. The circuit is hand-written SPICE on sg13_lv devices and kit cells.
 
 Every block is built on transistors, and the whole converter converts a sine with its controller in co-simulation. The comparator has two static preamplifier stages ahead of its StrongARM latch, and the SAR logic sequences itself with 500 transistors a channel. The core (bias, phase generator and both delay lines) is drawn by a KLayout script, DRC clean and LVS matched, and the delay, wakeup, sine and sign benches simulate its extraction. The behavioural model, the controller's own benches and its OpenROAD flow come later. `signoff/pending` lists everything that is not met or not built.
 
