@@ -20,13 +20,13 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power and comparator_current rows come from the CI run on a clean clone of the present circuit, with the two-stage comparator, the first from the sine bench on the extracted core and the second from the comparator bench. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | sine_typical, SINAD at 9.375 MHz, -1 dBFS, extracted core | at least 57 dB | 57.40 dB | | | met |
 | sine_every_corner, extracted core | at least 54 dB | 57.40 dB | 54.75 dB | 54.68 dB | met |
-| active_power (VDD 144.1, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 163.2 uW | 133.1 uW | 205.1 uW | met at tt, controller not included |
+| active_power, extracted core (VDD 176.2, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 195.3 uW | 158.3 uW | 245.0 uW | met at tt, controller not included |
 | sign_decision, margin (D at code - 2 and + 2: 2.25 and -2.50 LSB at tt) | at least 0.25 LSB | 2.25 LSB | 1.75 LSB | 2.00 LSB | met |
 | trim_range, five mismatch samples a corner, extracted core | at least 25 ps | 26.44 ps, smallest | 28.64 ps, smallest | 25.36 ps, smallest | met |
 | trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.52 ps, largest | 2.69 ps, largest | 2.29 ps, largest | met |
@@ -43,7 +43,7 @@ Most figures below come from the schematic netlists, with nominal devices unless
 | comparator_tail_change | at most 5 % | 2.22 | 9.66 | 1.29 | not met at slow_cold |
 | comparator_resolve, 0.5 LSB input | at most 1.5 ns | 0.68 | 1.12 | 0.49 | met |
 | comparator_kick on a held 1.1 pF top plate | at most 0.25 LSB | 0.003 | 0.006 | 0.007 | met |
-| comparator_current, preamplifier of one channel | at most 20 uA | 4.3 | 4.0 | 4.6 | met |
+| comparator_current, both preamplifier stages of one channel | at most 20 uA | 14.2 | 12.8 | 15.6 | met |
 | sar_logic_errors | 0 | 0 | 0 | 0 | met |
 
 The sign bench finds code 16 as the correct code at every corner, with skews of -2.2, 0.0 and 2.1 ps at codes 15 to 17 at tt. The behavioural model rows (residual skew, spur, SNDR), the model's agreement with the core, and the controller's bench, reset test and flow rows are not built yet.
@@ -152,29 +152,31 @@ The whole circuit holds about 1,800 PSP103 transistors, and each costs about 11.
 
 The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 0.1 ns, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The comparator's second preamplifier stage and its slower latch let gear decide every input of 0.25 mV and more the right way with 0.1 ns steps, which the row comparator_whole_step holds. Before it, the decks needed 50 ps steps. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. The delay sweep solves with KLU, which gives the same edges about a tenth faster on the extracted core.
 
-| Run | Simulated | Processor time at 50 ps steps | Processor time now |
+Both columns of processor time in the table below come from CI runs before the last one, and compare with each other rather than with the table of the last run.
+
+| Run | Simulated | Processor time at 50 ps steps | Processor time at 0.1 ns steps |
 |---|---|---|---|
 | sine segment, sixteen samples, every corner | 970 ns | 35.8 to 38.3 min | 19.7 min on average |
 | sign run, one trim code, every corner | 1.15 us | 42.3 to 44.4 min | 48.7 min a corner for both runs and the code search |
 | delay bench, extracted core, one corner or sample | 3.25 us | not recorded | about 9.7 min on average |
 
-Every bench prints the processor time of each of its runs, and `.ci/run` prints the table below at the end of each run, with the wall and processor time of the whole run. The table comes from the last CI run on a clean clone, which took 63 minutes of wall time and 493.5 processor minutes on eight cores. The plan holds CI to about 620 processor minutes before the behavioural model, its agreement bench, the controller's benches and the flow are added, so that all of them fit in about 95 minutes. A "Runs" entry counts a bench's run folders, and "ngspice runs" the simulator runs within them.
+Every bench prints the processor time of each of its runs, and `.ci/run` prints the table below at the end of each run, with the wall and processor time of the whole run. The table comes from the last CI run on a clean clone, which took 109 minutes of wall time and 854.6 processor minutes on eight cores. The CI run before it, of the same circuits and benches, took 63 minutes and 493.5 processor minutes and gave the same SINAD at every corner, and each bench took 1.6 to 2.1 times as long in the later run, so the later run's build machine was slower. The plan holds CI to about 620 processor minutes before the behavioural model, its agreement bench, the controller's benches and the flow are added, so that all of them fit in about 95 minutes. A "Runs" entry counts a bench's run folders, and "ngspice runs" the simulator runs within them.
 
 | Bench | Runs | ngspice runs | Processor minutes |
 |---|---|---|---|
-| delay | 18 | 18 | 175.4 |
-| sign | 3 | 9 | 146.2 |
-| sine | 3 | 6 | 118.4 |
-| comparator | 8 | 8 | 21.1 |
-| wakeup | 3 | 3 | 13.3 |
-| sar_logic | 3 | 3 | 6.2 |
-| standby | 3 | 3 | 5.5 |
-| bootstrap | 3 | 3 | 2.5 |
-| core | 3 | 3 | 1.1 |
-| core, fault mirror_order_slip | 3 | 3 | 1.1 |
-| cdac | 3 | 3 | 0.9 |
-| cdac, fault msb_bank_short | 3 | 3 | 0.7 |
-| total | 56 | 65 | 492.3 |
+| delay | 18 | 18 | 314.7 |
+| sign | 3 | 9 | 240.7 |
+| sine | 3 | 6 | 202.4 |
+| comparator | 8 | 8 | 34.4 |
+| wakeup | 3 | 3 | 26.3 |
+| sar_logic | 3 | 3 | 13.2 |
+| standby | 3 | 3 | 10.4 |
+| bootstrap | 3 | 3 | 4.1 |
+| core, fault mirror_order_slip | 3 | 3 | 1.7 |
+| core | 3 | 3 | 1.7 |
+| cdac | 3 | 3 | 1.4 |
+| cdac, fault msb_bank_short | 3 | 3 | 1.1 |
+| total | 56 | 65 | 852.0 |
 
 A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. The figures at 50 ps steps come from the CI run of the earlier comparator on the extracted core, which took 112 minutes and 839.4 processor minutes.
 
