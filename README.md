@@ -20,7 +20,7 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power and comparator_current rows come from the CI run on a clean clone of the present circuit, with the two-stage comparator, the first from the sine bench on the extracted core and the second from the comparator bench. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power and comparator_current rows come from the last CI run on a clean clone, of the present circuit, with the two-stage comparator, the first from the sine bench on the extracted core and the second from the comparator bench. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -152,7 +152,7 @@ The whole circuit holds about 1,800 PSP103 transistors, and each costs about 11.
 
 The whole-circuit decks run gear at reltol 1e-3 with a current tolerance of 100 pA and a largest step of 0.1 ns, and add a 1 Gohm shunt on every node, which the standby deck leaves out because the shunts draw about 3 uA. The comparator's second preamplifier stage and its slower latch let gear decide every input of 0.25 mV and more the right way with 0.1 ns steps, which the row comparator_whole_step holds. Before it, the decks needed 50 ps steps. The sine bench converts its 32 samples in two segments of sixteen, each its own run from reset of 970 ns, and joins them into one coherent record. The sign bench finds its code from a core run of codes 15 to 17, and from three more codes about the fitted zero where the skew does not change sign among them, and then runs its two trim codes side by side. The delay sweep solves with KLU, which gives the same edges about a tenth faster on the extracted core.
 
-Both columns of processor time in the table below come from CI runs before the last one, and compare with each other rather than with the table of the last run.
+The column at 50 ps steps comes from the CI run of the earlier comparator on the extracted core, which took 112 minutes and 839.4 processor minutes, and the column at 0.1 ns steps from the CI run of 63 minutes named below. Both ran before the last CI run, so they compare with each other rather than with its table.
 
 | Run | Simulated | Processor time at 50 ps steps | Processor time at 0.1 ns steps |
 |---|---|---|---|
@@ -178,7 +178,7 @@ Every bench prints the processor time of each of its runs, and `.ci/run` prints 
 | cdac, fault msb_bank_short | 3 | 3 | 1.1 |
 | total | 56 | 65 | 852.0 |
 
-A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above. The figures at 50 ps steps come from the CI run of the earlier comparator on the extracted core, which took 112 minutes and 839.4 processor minutes.
+A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above.
 
 ## Repository
 
