@@ -20,7 +20,7 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power and comparator_current rows come from the last CI run on a clean clone, of the present circuit, with the two-stage comparator, the first from the sine bench on the extracted core and the second from the comparator bench. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power, powerdown_current and comparator_current rows come from the last CI run on a clean clone, of the present circuit, with the two-stage comparator, from the sine, standby and comparator benches. The delay lines draw most of the power-down current through their sharpening inverters, as `doc/failures.rst` explains, and the stretch row has no line in `signoff/pending` because a missed stretch row does not fail. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Most figures below come from the schematic netlists, with nominal devices unless
 | trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.52 ps, largest | 2.69 ps, largest | 2.29 ps, largest | met |
 | trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | 1.33 ps, smallest | 1.44 ps, smallest | 1.45 ps, smallest | met |
 | wakeup, extracted core | at most 300 ns | 190.3 ns | 190.4 ns | 190.3 ns | met |
-| powerdown_current at 70 C (stretch) | at most 2 uA | 1.20 uA | 0.17 uA | 1.17 uA | met, controller not included |
+| powerdown_current at 70 C (stretch), extracted core | at most 2 uA | 3.95 uA | 0.82 uA | 2.67 uA | not met at tt and fast_hot, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
 | cdac_parasitic | at most 5 % | 2.07 | 1.90 | 2.28 | met |
