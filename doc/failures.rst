@@ -244,6 +244,9 @@ Misses at fast_hot
 Typical-corner SINAD after the short mirror row (open)
    In the CI run on a clean clone after the starving mirrors were redrawn as a short row of 32 wide fingers, the sine bench gave 55.88 dB at tt against the 57 dB of ``sine_typical``, with 56.35 dB at slow_cold and 57.04 dB at fast_hot. The same bench on the earlier core, with the two-stage comparator and 0.1 ns steps, gave 57.40, 55.35 and 54.12 dB. The mirror change moves each line's starving current and insertion delay, and core_skew at code 16 stays within 0.2 ps, so the cause is not found yet. The row stands in ``signoff/pending``.
 
+Delay runs over the run time-out
+   In a CI run on a clean clone, the nominal delay runs at tt and slow_cold had not finished after the 30 minutes that signoff allows a run by default, so ``delay_insertion`` had no value there and the run failed. The runs took 15 to 20 processor minutes on that build machine, against about 10 on the one before, and the nominal run at tt took 11.9 there when run alone with ``signoff sim``. In CI they shared the eight cores with thirteen other runs, the whole-circuit runs among them. In the CI run before it, of the same circuits on the same machine, they finished within it. The delay bench now allows 60 minutes a run, as the sine, sign and standby benches set their own. CI has not been run again since.
+
 Crossed corners
 ---------------
 
