@@ -1,6 +1,6 @@
 * WILCA delay line
 
-.subckt delay_line TRK TRKD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VDD VSS
+.subckt delay_line TRK TRKD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN PD VDD VSS
 
 * Input buffer
 XPinput drive TRK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ lifts the switch gate within 30 ps of TRK falling, since this edge starts the sampling edge
@@ -11,6 +11,7 @@ XNinput drive TRK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps
 XPcharge ramp drive VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges the ramp node and the unit caps within the 25 ns track window, kept small for its drain load
 XNswitch ramp drive tail VSS sg13_lv_nmos w=22u l=0.13u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u $ scaled with the mirror, so it leaves the mirror about 0.35 V of drain voltage at the trip point
 XNstarve tail VBN VSS VSS sg13_lv_nmos w=56.96u l=0.5u ng=32 as=11.36p ad=10.82p ps=73.28u pd=69.12u $ 32 fingers of 1.78 um, about 1.5 mA during the edge at tt, since each step carries its gate's channel as well as its unit cap. Wide fingers keep the mirror row short, and against the diode's narrow finger they carry more at slow_cold than at fast_hot, which narrows the spread of the step between corners
+XNpowerdown tail PD VSS VSS sg13_lv_nmos w=3.56u l=0.5u ng=2 as=1.22p ad=0.676p ps=8.48u pd=4.32u $ holds the ramp at VSS in power-down, where the clamped mirror left it floating near the sharpening inverter's threshold. It takes the place of the dummy at its end of the mirror row, so it keeps the dummy's two fingers
 
 * Output buffer
 XPsharpen sharp ramp VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u $ trips near half the supply, so the step tracks the supply like the unit cap

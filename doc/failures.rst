@@ -157,8 +157,10 @@ Unit gate mismatch
 
    The wider unit gates with minimum dummies, and the 132-finger mirror with its 22 um switch, fixed the row. Over the fifteen samples of attempt 4 the largest step is 2.76 ps at slow_cold sample 5, the smallest step 1.66 ps at fast_hot sample 5 and the smallest range 27.11 ps at fast_hot sample 2. The insertion delay is at most 0.394 ns at slow_cold, 0.280 ns at tt and 0.219 ns at fast_hot. The wider mirrors put 2.75 times the gate on VBN, and wake-up at slow_cold now takes 190 ns in place of 90 ns.
 
-Power-down current of the delay lines (open)
-   In the last CI run the stretch row ``powerdown_current`` gave 3.95 uA at tt, 0.82 uA at slow_cold and 2.67 uA at fast_hot, all at 70 C, against 2 uA. A scratch copy of the standby deck at tt, with a separate supply source for each block, put 3.84 uA of the 3.95 in the extracted core, and about 0.05 uA in each channel. With the schematic core in its place, each delay line drew 1.30 uA, and the bias block and the phase generator together less than 0.03 uA. In power-down TRK is low, so the precharge PMOS is off and the series switch joins the ramp to the starving mirror, whose gate the bias block clamps to VSS. The ramp then floats between the two leakages. It settled at 0.37 V, where the sharpening inverter's NMOS conducts while its PMOS holds the output high. The fix is to hold the ramp at a rail in power-down, for example by holding both track gates high while PD is asserted, so that the precharge PMOS keeps the ramp at VDD. It is not made yet, because it changes the phase generator and the drawn core and needs the wakeup, delay, sine and sign benches run again. The earlier figure of 1.20 uA at tt came from the schematic core before the trim bank and the mirrors were resized, and the change that raised it was not searched for. A stretch row that is missed is reported among the sign-off notes and does not fail, so the row has no line in ``signoff/pending``.
+Power-down current of the delay lines
+   In a CI run the stretch row ``powerdown_current`` gave 3.95 uA at tt, 0.82 uA at slow_cold and 2.67 uA at fast_hot, all at 70 C, against 2 uA, and ``make crossed`` gave up to 3.70 uA at sf. A scratch copy of the standby deck at tt, with a separate supply source for each block, put 3.84 uA of the 3.95 in the extracted core, and about 0.05 uA in each channel. With the schematic core in its place, each delay line drew 1.30 uA, and the bias block and the phase generator together less than 0.03 uA. In power-down TRK is low, so the precharge PMOS is off and the series switch joins the ramp to the starving mirror, whose gate the bias block clamps to VSS. The ramp then floated between the two leakages. It settled at 0.37 V, where the sharpening inverter's NMOS conducts while its PMOS holds the output high.
+
+   Each line now has an NMOS from its tail to VSS with PD on its gate, which holds the ramp at VSS through the series switch in power-down. TRKD stays low in power-down as before, and the phase generator is unchanged. The two pull-downs take the places of the dummies at the ends of the mirror row and keep their two fingers of 1.78 um, so the row's ends are drawn as before and each tail gains one drain. In ``signoff sim`` runs with nominal devices, the standby bench on the extracted core now gives 0.18 uA at tt, 0.05 uA at slow_cold and 0.98 uA at fast_hot, and 0.05 to 0.98 uA at the seven crossed corners. The delay bench at tt, run the same way, gives a range of 28.38 ps, steps of 1.40 to 2.32 ps and an insertion delay of 0.300 ns, against 28.38 ps, 1.43 to 2.29 ps and 0.300 ns before, and wake-up still takes 190.3 ns.
 
 SAR logic and controller
 ------------------------

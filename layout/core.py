@@ -533,9 +533,10 @@ def tail_track(line, x):
 
 
 def mirror_row(core):
-    """Both lines' starving mirrors, the bias diode and its copy in one interdigitated row with a dummy at each end."""
+    """Both lines' starving mirrors, the bias diode and its copy in one interdigitated row, with each line's
+    power-down pull-down in the place of a dummy at its end of the row."""
     y0 = MIRROR_Y
-    units = "x" + MIRROR_ORDER + "x"
+    units = "p" + MIRROR_ORDER + "p"
     shapes = [(1, DIODE_FINGER) if kind in "dm" else (2, MIRROR_FINGER) for kind in units]
     widths = [Device.pcell(core.layout, "nmos", finger * count, 0.5, count)[1].width() for count, finger in shapes]
     total = sum(widths) + 0.34 * (len(units) - 1)
@@ -547,12 +548,17 @@ def mirror_row(core):
     for kind, (fingers, finger) in zip(units, shapes):
         device = Device(core, "nmos", x, finger * fingers, 0.5, fingers, edge=top)
         sources = [0] if fingers == 1 else [0, 2]
-        device.to_rail(sources + ([1] if kind == "x" else []), rail[1])
+        device.to_rail(sources, rail[1])
         contact_x = (device.polys[0].center().x + device.polys[-1].center().x) / 2
         device.gate(contact_x, gate_y)
         drain_x = device.x(1)
-        if kind == "x":
-            core.box(METAL[1], device.strips[0].left, top - 0.3, device.strips[-1].right, gate_y + 0.145)
+        if kind == "p":
+            pd_x = math.copysign(total / 2 + 0.5, contact_x)
+            core.box(METAL[1], min(contact_x, pd_x) - 0.145, gate_y - 0.145, max(contact_x, pd_x) + 0.145, gate_y + 0.145)
+            core.via(1, pd_x, gate_y)
+            core.wire(2, [(pd_x, gate_y), (pd_x, BIAS_TRACKS["PD"])])
+            core.via(2, pd_x, BIAS_TRACKS["PD"])
+            core.wire(3, [(0.0, BIAS_TRACKS["PD"]), (pd_x, BIAS_TRACKS["PD"])])
         elif kind == "d":
             core.box(METAL[1], contact_x - 0.145, gate_y - 0.145, drain_x + 0.08, gate_y + 0.145)
             core.box(METAL[1], drain_x - 0.08, top - 0.1, drain_x + 0.08, gate_y)
@@ -560,10 +566,9 @@ def mirror_row(core):
         else:
             line.append(contact_x)
         drain_y = top - 0.25
-        if kind != "x":
-            core.via(1, drain_x, drain_y)
-        if kind in "AB":
-            track = tail_track(kind == "B", drain_x)
+        core.via(1, drain_x, drain_y)
+        if kind in "ABp":
+            track = tail_track(kind == "B", drain_x) if kind != "p" else TAIL_TRACKS["near"]
             core.wire(2, [(drain_x, drain_y), (drain_x, track)])
             core.via(2, drain_x, track)
         elif kind in "dm":
