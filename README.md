@@ -20,7 +20,7 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power, powerdown_current and comparator_current rows come from the last CI run on a clean clone, of the present circuit, with the two-stage comparator, from the sine, standby and comparator benches. The delay lines draw most of the power-down current through their sharpening inverters, as `doc/failures.rst` explains, and the stretch row has no line in `signoff/pending` because a missed stretch row does not fail. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core of the present drawing. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power and comparator_current rows come from a CI run on a clean clone, with the two-stage comparator, from the sine and comparator benches, before each delay line gained its power-down pull-down. The powerdown_current row comes from `signoff sim` runs of the standby bench on the extracted core of the present drawing. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core before the pull-downs were added, whose delay run at tt gives the same range and insertion delay with them. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Most figures below come from the schematic netlists, with nominal devices unless
 | trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.52 ps, largest | 2.69 ps, largest | 2.29 ps, largest | met |
 | trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | 1.33 ps, smallest | 1.44 ps, smallest | 1.45 ps, smallest | met |
 | wakeup, extracted core | at most 300 ns | 190.3 ns | 190.4 ns | 190.3 ns | met |
-| powerdown_current at 70 C (stretch), extracted core | at most 2 uA | 3.95 uA | 0.82 uA | 2.67 uA | not met at tt and fast_hot, controller not included |
+| powerdown_current at 70 C (stretch), extracted core | at most 2 uA | 0.18 uA | 0.05 uA | 0.98 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
 | cdac_parasitic | at most 5 % | 2.07 | 1.90 | 2.28 | met |
@@ -64,27 +64,28 @@ The locked corners pair slow devices with cold and low supply, and fast devices 
 | sf | sf | 1.2 V | 27 C | typical |
 | fs | fs | 1.2 V | 27 C | typical |
 
-The table below comes from two `signoff sim signoff/crossed.toml` runs of the schematic netlists at the configuration before the core was drawn, one with the bootstrap, cdac, comparator, sar_logic and wakeup benches and one with the delay and standby benches, with the same corners and options as `make crossed`. The delay bench at ff_high_cold was run again, with nominal devices, on the extracted core of the present drawing, whose unit gates and starving mirrors were resized and redrawn after the other runs. The comparator rows come from a third run, of the comparator bench alone with the two-stage comparator, at all seven corners. Together they took about 225 processor minutes. The wakeup figures, and the trim and insertion figures at the other six corners, come from the schematic core of the earlier configuration and were not run again.
+The table below comes from `signoff sim signoff/crossed.toml` runs of the present circuit with nominal devices, with the same corners and options as `make crossed` but seven runs at a time. The bootstrap, cdac, comparator and sar_logic benches simulate the schematic netlists. The wakeup, delay and standby benches simulate the extracted core with each line's power-down pull-down, and were run again after it was added. The figures in the table took 153 processor minutes.
 
 | Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_fast_passives | ff_slow_passives | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | bootstrap_on_resistance | at most 150 ohm | 106.6 | 84.7 | 53.3 | 107.2 | 58.2 | 73.2 | 67.4 |
 | bootstrap_stress margin | at least 0 mV | 12.1 | 6.4 | 6.8 | 5.5 | 1.5 | 11.0 | 19.2 |
-| cdac_msb_weight | within 0.5 LSB | -0.10 | 0.12 | 0.05 | -0.05 | 0.12 | 0.04 | 0.04 |
+| cdac_msb_weight | within 0.5 LSB | -0.10 | 0.12 | 0.06 | -0.04 | 0.12 | 0.03 | 0.04 |
 | cdac_settling | at most 5 ns | 1.08 | 1.19 | 0.41 | 0.73 | 0.86 | 0.84 | 1.12 |
 | comparator_tail_change | at most 5 % | **5.44** | 2.30 | 1.71 | **9.21** | 1.33 | 2.09 | 2.41 |
 | comparator_resolve | at most 1.5 ns | 1.24 | 0.85 | 0.54 | 1.18 | 0.62 | 0.76 | 0.81 |
 | comparator_kick | at most 0.25 LSB | 0.004 | 0.008 | 0.003 | 0.003 | 0.011 | 0.003 | 0.003 |
+| comparator_current | at most 20 uA | 13.6 | 14.5 | 14.9 | 12.9 | 15.6 | 14.1 | 14.2 |
 | comparator_whole_step | at most 0.25 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sar_logic_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| wakeup | at most 300 ns | 90.4 | 90.3 | 90.3 | 90.4 | 90.3 | 90.3 | 90.3 |
-| trim range, smaller side | at least 25 ps | 34.1 | 31.5 | 28.2, extracted | 31.4 | 38.2 | 32.3 | 36.3 |
-| trim step, largest | at most 3 ps | 2.52 | 2.32 | 2.29, extracted | 2.25 | 2.62 | 2.34 | 2.57 |
-| trim step, smallest | at least 0.1 ps | 1.95 | 1.68 | 1.68, extracted | 1.69 | 2.31 | 1.84 | 2.05 |
-| insertion delay | at most 0.5 ns | 0.378 | 0.276 | 0.241, extracted | 0.375 | 0.240 | 0.284 | 0.288 |
-| powerdown_current at 70 C | at most 2 uA | 0.21 | 0.83 | 1.15 | 0.25 | 1.14 | 1.16 | 0.72 |
+| wakeup | at most 300 ns | 190.4 | 190.3 | 190.3 | 190.4 | 190.3 | 190.3 | 190.3 |
+| trim range, smaller side | at least 25 ps | 30.2 | 27.3 | 28.1 | 28.3 | 29.8 | 26.9 | 29.9 |
+| trim step, largest | at most 3 ps | 2.72 | 2.25 | 2.30 | 2.42 | 2.38 | 2.39 | 2.53 |
+| trim step, smallest | at least 0.1 ps | 1.58 | 1.62 | 1.75 | 1.72 | 1.90 | 1.43 | 1.75 |
+| insertion delay | at most 0.5 ns | 0.417 | 0.294 | 0.240 | 0.413 | 0.244 | 0.294 | 0.308 |
+| powerdown_current at 70 C (stretch) | at most 2 uA | 0.05 | 0.78 | 0.98 | 0.05 | 0.98 | 0.28 | 0.20 |
 
-Two figures miss. The preamplifier tail loses 5.44 and 9.21 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold. The extracted core with the short mirror row gives a trim range of 28.2 ps at ff_high_cold, where the long row of 132 finger pairs gave 22.5 ps. The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small at the bias diode's node, while the extracted runs ran to their end. The tail misses stand in `signoff/pending` under the row comparator_tail_change.
+One row misses. The preamplifier tail loses 5.44 and 9.21 percent of its current at the two slow corners with a 1.08 V supply, for the same lack of headroom as at slow_cold, and these cases stand in `signoff/pending` under the row comparator_tail_change. Before the pull-downs were added, the extracted core drew 0.90 to 3.70 uA in power-down at these corners and missed the stretch row at ff_high_cold, ff_slow_passives, sf and fs, as `doc/failures.rst` explains.
 
 ## Getting started
 
@@ -107,7 +108,7 @@ make test
 
 ## Core layout
 
-The core is drawn by `layout/core.py` from the kit's PCells and standard cells, with hand-placed straight wires. The phase generator's cells sit in one row on the axis, and the two delay lines lie either side of it as mirror images, each with its input at the inner end and TRKD leaving at the outer end. Both TRKD wires therefore have the same length. Each line holds its 31 trim units in one row in the order of their banks, bank 4 at every other place and bank 0 at the centre, with a dummy unit at each end and a row of unit caps on one grounded Metal5 sheet above them. Under the channel of tracks, the starving mirrors of both lines share one short row of 32 pairs of 1.78 um fingers, with the bias diode and its copy at the centre and a dummy pair at each end. The diode and its copy keep their 0.5 um finger, since a diode of the mirror's finger would need four times the mirror gate on VBN for the same current. The pairs of the two lines alternate, so each half of the row holds half of each line's fingers. Each line's tail runs from its series switch down to one of two tracks just above the row, and the two tracks change places under the axis, so both tails see the same wiring. The ramp runs over the trim units on two Metal3 bars and crosses the bank drivers along the VDD rail, clear of their outputs, and a Metal3 track at VSS lies between the VSS rail and the bank select tracks. The bias block lies below the mirror row.
+The core is drawn by `layout/core.py` from the kit's PCells and standard cells, with hand-placed straight wires. The phase generator's cells sit in one row on the axis, and the two delay lines lie either side of it as mirror images, each with its input at the inner end and TRKD leaving at the outer end. Both TRKD wires therefore have the same length. Each line holds its 31 trim units in one row in the order of their banks, bank 4 at every other place and bank 0 at the centre, with a dummy unit at each end and a row of unit caps on one grounded Metal5 sheet above them. Under the channel of tracks, the starving mirrors of both lines share one short row of 32 pairs of 1.78 um fingers, with the bias diode and its copy at the centre. At each end of the row, in the place of a dummy pair, sits the NMOS that holds its line's tail at VSS in power-down. The diode and its copy keep their 0.5 um finger, since a diode of the mirror's finger would need four times the mirror gate on VBN for the same current. The pairs of the two lines alternate, so each half of the row holds half of each line's fingers. Each line's tail runs from its series switch down to one of two tracks just above the row, and the two tracks change places under the axis, so both tails see the same wiring. The ramp runs over the trim units on two Metal3 bars and crosses the bank drivers along the VDD rail, clear of their outputs, and a Metal3 track at VSS lies between the VSS rail and the bank select tracks. The bias block lies below the mirror row.
 
 ![Layout of the core](doc/core_layout.png)
 
