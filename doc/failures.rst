@@ -258,6 +258,8 @@ Tail headroom at the slow crossed corners (open)
 Time step too small at the bias diode
    The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier line and the line of 132-finger mirrors, so the cause was not searched further. With the short mirror row, a nominal delay run of the extracted core at tt stopped the same way at 2.025 us (attempt 2 under Trim steps of the extracted core, below), while the same run with the present mirror ran to its end.
 
+   After each line gained its power-down pull-down, the delay run of the extracted core at tt mismatch sample 2 stopped the same way in CI, at 2.025 us, a CLKS rising edge. Scratch copies of that run stopped at the same instant with KLU off, with an absolute tolerance of 1e-10 A and 10 uV, with gmin at 1e-10 and with the integration order held at 2, and trapezoidal integration stopped earlier, at 1.525 us. With 1 aF from every node to ground (``cshunt``) it ran to its end, so the core fixture of the delay bench now sets it. With it, ``signoff sim`` of the delay bench at tt and fast_hot with five mismatch samples ran all twelve runs to their end, with the same smallest range of 25.31 ps at fast_hot sample 2 and a range of 28.37 ps at tt with nominal devices.
+
 Trim range of the extracted core at ff_high_cold
    On the extracted core with the 132-finger mirror row, the delay bench at ff_high_cold gave a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The cause was the tail wiring of the long mirror row (Trim steps of the extracted core, below). With the short row, a nominal run of ``signoff sim signoff/crossed.toml delay`` at ff_high_cold on the extracted core gives 28.21 ps, with steps of 1.68 to 2.29 ps and an insertion delay of 0.241 ns.
 
