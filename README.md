@@ -64,7 +64,7 @@ The locked corners pair slow devices with cold and low supply, and fast devices 
 | sf | sf | 1.2 V | 27 C | typical |
 | fs | fs | 1.2 V | 27 C | typical |
 
-The table below comes from `signoff sim signoff/crossed.toml` runs of the present circuit with nominal devices, with the same corners and options as `make crossed` but seven runs at a time. The bootstrap, cdac, comparator and sar_logic benches simulate the schematic netlists. The wakeup, delay and standby benches simulate the extracted core with each line's power-down pull-down, and were run again after it was added. The figures in the table took 153 processor minutes.
+The table below comes from `signoff sim signoff/crossed.toml` runs of the present circuit with nominal devices, with the same corners and options as `make crossed` but seven runs at a time. The bootstrap, cdac, comparator and sar_logic benches simulate the schematic netlists. The wakeup, delay and standby benches simulate the extracted core with each line's power-down pull-down, and were run again after it was added, before the delay bench gave every node 1 aF to ground. The figures in the table took 153 processor minutes.
 
 | Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_fast_passives | ff_slow_passives | sf | fs |
 |---|---|---|---|---|---|---|---|---|
