@@ -57,10 +57,6 @@ Cvbp vbp 0 20f $ estimated wire load to both channels
 * Give floating nodes a DC path of 1 Gohm, without which the operating point can fail under mismatch
 .option rshunt=1e9
 
-* Give every node 1 aF to ground, without which one mismatch sample at tt stopped with a time step too
-* small at the bias diode's node on a CLKS edge, whatever the tolerances and the integration order
-.option cshunt=1e-18
-
 * Tighten the truncation error, which otherwise scatters edge times by 0.4 ps at slow_cold
 .option trtol=3
 

@@ -13,6 +13,11 @@ VT0 trimsource0 0 pulse(0 {vdd} 176n 100p 100p 99.9n 200n)
 * Solve with KLU, which gives the same edges about a tenth faster on the extracted core
 .option klu
 
+* Give every node 1 aF to ground, without which one mismatch sample at tt stopped with a time step too
+* small at the bias diode's node on a CLKS edge, whatever the tolerances and the integration order.
+* The sign bench's core search leaves it out, since it moves the insertion delay that times the tone.
+.option cshunt=1e-18
+
 .tran 5n 3250n
 
 .control
