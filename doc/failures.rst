@@ -244,7 +244,7 @@ Misses at fast_hot
    The comparator is unchanged. With the step limited to 40 ps the fast_hot sine gave 57.44 dB, and its two segments took 37.9 and 38.6 processor minutes, where they took about 25 with 0.1 ns steps. That is over the 35 minutes planned for a whole-circuit run, so the whole-circuit decks now limit the step to 50 ps, below the 60 ps that decided every input correctly. The comparator bench runs its first four segments a second time at the whole-circuit tolerances with 50 ps steps, and prints the largest small input decided the wrong way. With 40 ps steps that run decided every small input correctly at every corner, and with 0.1 ns steps it took inputs of up to 0.98 mV the wrong way at fast_hot.
 
 Typical-corner SINAD after the short mirror row (open)
-   In the CI run on a clean clone after the starving mirrors were redrawn as a short row of 32 wide fingers, the sine bench gave 55.88 dB at tt against the 57 dB of ``sine_typical``, with 56.35 dB at slow_cold and 57.04 dB at fast_hot. The same bench on the earlier core, with the two-stage comparator and 0.1 ns steps, gave 57.40, 55.35 and 54.12 dB. The mirror change moves each line's starving current and insertion delay, and core_skew at code 16 stays within 0.2 ps, so the cause is not found yet. The row stands in ``signoff/pending``.
+   In the CI run on a clean clone after the starving mirrors were redrawn as a short row of 32 wide fingers, the sine bench gave 55.88 dB at tt against the 57 dB of ``sine_typical``, with 56.35 dB at slow_cold and 57.04 dB at fast_hot. The same bench on the earlier core, with the two-stage comparator and 0.1 ns steps, gave 57.40, 55.35 and 54.12 dB. The mirror change moves each line's starving current and insertion delay, and core_skew at code 16 stays within 0.2 ps, so the cause is not found yet. With the power-down pull-downs, which are off in conversion and add one drain to each tail, the next CI run gave 56.46 dB at tt, 58.13 dB at slow_cold and 56.87 dB at fast_hot, so the 32-sample record moves by more than a decibel with small changes of the core. The row stands in ``signoff/pending``.
 
 Delay runs over the run time-out
    In a CI run on a clean clone, the nominal delay runs at tt and slow_cold had not finished after the 30 minutes that signoff allows a run by default, so ``delay_insertion`` had no value there and the run failed. The runs took 15 to 20 processor minutes on that build machine, against about 10 on the one before, and the nominal run at tt took 11.9 there when run alone with ``signoff sim``. In CI they shared the eight cores with thirteen other runs, the whole-circuit runs among them. In the CI run before it, of the same circuits on the same machine, they finished within it. The delay bench now allows 60 minutes a run, as the sine, sign and standby benches set their own. CI has not been run again since.
@@ -258,7 +258,7 @@ Tail headroom at the slow crossed corners (open)
 Time step too small at the bias diode
    The delay bench of the schematic core at ff_high_cold stopped at 2.725 us with a time step too small, and ngspice named the node IBIAS. The stop came at a CLKS rising edge, when the starving mirrors draw their edge current and kick the mirror gates. A current tolerance of 100 pA, which carried the whole-circuit stops through, stopped at the same point. The benches now simulate the extracted core, whose delay bench at ff_high_cold ran to its end with both the earlier line and the line of 132-finger mirrors, so the cause was not searched further. With the short mirror row, a nominal delay run of the extracted core at tt stopped the same way at 2.025 us (attempt 2 under Trim steps of the extracted core, below), while the same run with the present mirror ran to its end.
 
-   After each line gained its power-down pull-down, the delay run of the extracted core at tt mismatch sample 2 stopped the same way in CI, at 2.025 us, a CLKS rising edge. Scratch copies of that run stopped at the same instant with KLU off, with an absolute tolerance of 1e-10 A and 10 uV, with gmin at 1e-10 and with the integration order held at 2, and trapezoidal integration stopped earlier, at 1.525 us. With 1 aF from every node to ground (``cshunt``) it ran to its end, so the core fixture of the delay bench now sets it. With it, ``signoff sim`` of the delay bench at tt and fast_hot with five mismatch samples ran all twelve runs to their end, with the same smallest range of 25.31 ps at fast_hot sample 2 and a range of 28.37 ps at tt with nominal devices.
+   After each line gained its power-down pull-down, the delay run of the extracted core at tt mismatch sample 2 stopped the same way in CI, at 2.025 us, a CLKS rising edge. Scratch copies of that run stopped at the same instant with KLU off, with an absolute tolerance of 1e-10 A and 10 uV, with gmin at 1e-10 and with the integration order held at 2, and trapezoidal integration stopped earlier, at 1.525 us. With 1 aF from every node to ground (``cshunt``) it ran to its end, so the delay bench now sets it. With it, ``signoff sim`` of the delay bench at tt and fast_hot with five mismatch samples ran all twelve runs to their end, with the same smallest range of 25.31 ps at fast_hot sample 2 and a range of 28.37 ps at tt with nominal devices. The shunt first went into the core fixture, which the sign bench's core search shares. There it moved the insertion delay that times the calibration tone by 0.2 ps, and in the next CI run the sign bench's whole-circuit run at tt stopped at 803 ns with a time step too small, cause unrecorded, where the same run with the earlier tone had run to its end. The delay bench alone now sets the shunt, so the sign bench runs as it did before.
 
 Trim range of the extracted core at ff_high_cold
    On the extracted core with the 132-finger mirror row, the delay bench at ff_high_cold gave a range of 22.52 ps on the smaller side against the 25 ps of ``trim_range``, with steps of 1.17 to 2.12 ps. With the earlier line of minimum unit gates, its extraction gave 38.23 ps and a largest step of 3.46 ps at the carry from code 15 to code 16. The cause was the tail wiring of the long mirror row (Trim steps of the extracted core, below). With the short row, a nominal run of ``signoff sim signoff/crossed.toml delay`` at ff_high_cold on the extracted core gives 28.21 ps, with steps of 1.68 to 2.29 ps and an insertion delay of 0.241 ns.

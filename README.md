@@ -20,33 +20,35 @@ core = bias + phase_gen + both delay lines          DIR, TRIM1[4:0], DITHER[1:0]
 
 ## Results
 
-Most figures below come from the schematic netlists, with nominal devices unless the row says mismatch, in the last complete `signoff run signoff/wilca.toml`, of the configuration before the core was drawn and its trim bank resized, with a largest whole-circuit step of 0.1 ns. The sine rows come from a CI run on a clean clone, on the extracted core with a largest step of 50 ps, before the starving mirrors were redrawn as a short row. The active_power and comparator_current rows come from a CI run on a clean clone, with the two-stage comparator, from the sine and comparator benches, before each delay line gained its power-down pull-down. The powerdown_current row comes from `signoff sim` runs of the standby bench on the extracted core of the present drawing. The trim and wakeup rows come from `signoff sim` runs of the delay and wakeup benches on the extracted core before the pull-downs were added, whose delay run at tt gives the same range and insertion delay with them. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
+Every figure below comes from the last CI run on a clean clone, of the present circuit, with nominal devices unless the row says mismatch. The channel blocks are simulated from their schematic netlists, and the core from its extraction wherever a bench places it. Rows that are not met, and parts that are not built, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| sine_typical, SINAD at 9.375 MHz, -1 dBFS, extracted core | at least 57 dB | 57.40 dB | | | met |
-| sine_every_corner, extracted core | at least 54 dB | 57.40 dB | 54.75 dB | 54.68 dB | met |
-| active_power, extracted core (VDD 176.2, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 195.3 uW | 158.3 uW | 245.0 uW | met at tt, controller not included |
-| sign_decision, margin (D at code - 2 and + 2: 2.25 and -2.50 LSB at tt) | at least 0.25 LSB | 2.25 LSB | 1.75 LSB | 2.00 LSB | met |
-| trim_range, five mismatch samples a corner, extracted core | at least 25 ps | 26.44 ps, smallest | 28.64 ps, smallest | 25.36 ps, smallest | met |
-| trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.52 ps, largest | 2.69 ps, largest | 2.29 ps, largest | met |
-| trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | 1.33 ps, smallest | 1.44 ps, smallest | 1.45 ps, smallest | met |
+| sine_typical, SINAD at 9.375 MHz, -1 dBFS, extracted core | at least 57 dB | 56.46 dB | | | not met |
+| sine_every_corner, extracted core | at least 54 dB | 56.46 dB | 58.13 dB | 56.87 dB | met |
+| active_power, extracted core (VDD 176.2, VREF 13.7, IBIAS 5.4 uW at tt) | at most 500 uW | 195.3 uW | | | met, controller not included |
+| sign_decision, margin (D at code - 2 and + 2: 1.75 and -2.00 LSB at tt) | at least 0.25 LSB | 1.75 LSB | 2.75 LSB | 1.75 LSB | met |
+| trim_range, five mismatch samples a corner, extracted core | at least 25 ps | 26.18 ps, smallest | 28.63 ps, smallest | 25.31 ps, smallest | met |
+| trim_step, five mismatch samples a corner, extracted core | at most 3 ps | 2.64 ps, largest | 2.65 ps, largest | 2.36 ps, largest | met |
+| trim_monotonic, five mismatch samples a corner, extracted core | at least 0.1 ps | 1.17 ps, smallest | 1.52 ps, smallest | 1.46 ps, smallest | met |
+| delay_insertion, extracted core | at most 0.5 ns | 0.300 ns | 0.416 ns | 0.242 ns | met |
 | wakeup, extracted core | at most 300 ns | 190.3 ns | 190.4 ns | 190.3 ns | met |
 | powerdown_current at 70 C (stretch), extracted core | at most 2 uA | 0.18 uA | 0.05 uA | 0.98 uA | met, controller not included |
 | bootstrap_on_resistance | at most 150 ohm | 70.2 | 99.8 | 60.1 | met |
 | bootstrap_stress margin | at least 0 mV | 16.2 | 5.6 | 3.0 | met |
 | cdac_parasitic | at most 5 % | 2.07 | 1.90 | 2.28 | met |
-| cdac_msb_weight | within 0.5 LSB | 0.04 | -0.04 | 0.16 | met |
+| cdac_msb_weight | within 0.5 LSB | 0.04 | -0.02 | 0.16 | met |
 | cdac_settling | at most 5 ns | 0.92 | 0.84 | 0.72 | met |
 | cdac dither, quarter and half LSB | 0.2 to 0.3, 0.4 to 0.6 | 0.247, 0.494 | | | met at every corner |
-| comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.07 to 0.60 mV | | | not met, one of five over |
-| comparator_tail_change | at most 5 % | 2.22 | 9.66 | 1.29 | not met at slow_cold |
-| comparator_resolve, 0.5 LSB input | at most 1.5 ns | 0.68 | 1.12 | 0.49 | met |
-| comparator_kick on a held 1.1 pF top plate | at most 0.25 LSB | 0.003 | 0.006 | 0.007 | met |
+| comparator_offset_shift, five mismatch samples | at most 0.4 mV | 0.04 to 0.49 mV | | | not met, one of five over |
+| comparator_tail_change | at most 5 % | 2.23 | 9.63 | 1.32 | not met at slow_cold |
+| comparator_resolve, 0.5 LSB input | at most 1.5 ns | 0.79 | 1.25 | 0.59 | met |
+| comparator_kick on a held 1.1 pF top plate | at most 0.25 LSB | 0.003 | 0.005 | 0.009 | met |
 | comparator_current, both preamplifier stages of one channel | at most 20 uA | 14.2 | 12.8 | 15.6 | met |
+| comparator_whole_step, largest small input decided wrongly at 0.1 ns steps | at most 0.25 mV | 0 | 0 | 0 | met |
 | sar_logic_errors | 0 | 0 | 0 | 0 | met |
 
-The sign bench finds code 16 as the correct code at every corner, with skews of -2.2, 0.0 and 2.1 ps at codes 15 to 17 at tt. The behavioural model rows (residual skew, spur, SNDR), the model's agreement with the core, and the controller's bench, reset test and flow rows are not built yet.
+The sign bench finds code 16 as the correct code at every corner, with skews of -1.99, 0.04 and 1.87 ps at codes 15 to 17 at tt. The behavioural model rows (residual skew, spur, SNDR), the model's agreement with the core, and the controller's bench, reset test and flow rows are not built yet.
 
 ![Spectrum of the 32-sample record at tt](doc/sine_spectrum.png)
 
@@ -126,18 +128,18 @@ signoff run signoff/core.toml
 |---|---|
 | DRC, kit deck | no errors |
 | LVS | matched |
-| extraction | C only, 1,325 fF of wiring |
+| extraction | C only, 1,329 fF of wiring |
 | area | 427.1 by 39.7 um, 16,951 um² |
 | core_skew, at code 16 on both lines, -1 to 1 ps | 0.1 ps at tt, 0.2 ps at slow_cold, 0.1 ps at fast_hot |
 | planted fault, one mirror pair given to the wrong line | caught, 13.9 to 17.5 ps |
 
-The delay, wakeup, sine and sign benches of `signoff/wilca.toml` simulate the extracted core, and the sign bench's short core runs do so too. In the extraction each tail carries 22 to 23 fF of wiring, where the long row of 132 finger pairs gave it 130 fF. Runs of the delay bench with five mismatch samples on the extraction give the ranges and steps in the table below, on the smaller side of code 16. The largest step lies at the carry from code 15 to code 16 in nine of the fifteen samples. The wakeup bench gives 190.3 to 190.4 ns at the three corners.
+The delay, wakeup, sine and sign benches of `signoff/wilca.toml` simulate the extracted core, and the sign bench's short core runs do so too. In the extraction each tail carries 22 to 23 fF of wiring, where the long row of 132 finger pairs gave it 130 fF. In the last CI run, the delay bench with five mismatch samples on the extraction gave the ranges and steps in the table below, on the smaller side of code 16. The largest step lies at the carry from code 15 to code 16 in eight of the fifteen samples. The wakeup bench gives 190.3 to 190.4 ns at the three corners.
 
 | Corner | Range | Largest step | Smallest step | Insertion delay |
 |---|---|---|---|---|
-| tt | 26.44 to 28.72 ps | 2.25 to 2.52 ps | 1.33 to 1.57 ps | 0.293 to 0.297 ns |
-| slow_cold | 28.64 to 30.76 ps | 2.32 to 2.69 ps | 1.44 to 1.80 ps | 0.408 to 0.412 ns |
-| fast_hot | 25.36 to 27.56 ps | 2.10 to 2.29 ps | 1.45 to 1.59 ps | 0.235 to 0.239 ns |
+| tt | 26.18 to 28.38 ps | 2.28 to 2.64 ps | 1.17 to 1.66 ps | 0.293 to 0.297 ns |
+| slow_cold | 28.63 to 30.74 ps | 2.37 to 2.65 ps | 1.52 to 1.73 ps | 0.408 to 0.412 ns |
+| fast_hot | 25.31 to 27.38 ps | 2.03 to 2.36 ps | 1.46 to 1.66 ps | 0.235 to 0.239 ns |
 
 | Port | Layer | Place |
 |---|---|---|
