@@ -163,23 +163,23 @@ The column at 50 ps steps comes from the CI run of the earlier comparator on the
 | sign run, one trim code, every corner | 1.15 us | 42.3 to 44.4 min | 48.7 min a corner for both runs and the code search |
 | delay bench, extracted core, one corner or sample | 3.25 us | not recorded | about 9.7 min on average |
 
-Every bench prints the processor time of each of its runs, and `.ci/run` prints the table below at the end of each run, with the wall and processor time of the whole run. The table comes from the last CI run on a clean clone, which took 109 minutes of wall time and 854.6 processor minutes on eight cores. The CI run before it, of the same circuits and benches, took 63 minutes and 493.5 processor minutes and gave the same SINAD at every corner, and each bench took 1.6 to 2.1 times as long in the later run, so the later run's build machine was slower. The plan holds CI to about 620 processor minutes before the behavioural model, its agreement bench, the controller's benches and the flow are added, so that all of them fit in about 95 minutes. A "Runs" entry counts a bench's run folders, and "ngspice runs" the simulator runs within them.
+Every bench prints the processor time of each of its runs, and `.ci/run` prints the table below at the end of each run, with the wall and processor time of the whole run. The table comes from the last CI run on a clean clone, which took 54 minutes of wall time and 418.2 processor minutes on eight cores. An earlier CI run of nearly the same circuits took 109 minutes and 854.6 processor minutes on a slower build machine. The plan holds CI to about 620 processor minutes before the behavioural model, its agreement bench, the controller's benches and the flow are added, so that all of them fit in about 95 minutes. A "Runs" entry counts a bench's run folders, and "ngspice runs" the simulator runs within them.
 
 | Bench | Runs | ngspice runs | Processor minutes |
 |---|---|---|---|
-| delay | 18 | 18 | 314.7 |
-| sign | 3 | 9 | 240.7 |
-| sine | 3 | 6 | 202.4 |
-| comparator | 8 | 8 | 34.4 |
-| wakeup | 3 | 3 | 26.3 |
-| sar_logic | 3 | 3 | 13.2 |
-| standby | 3 | 3 | 10.4 |
-| bootstrap | 3 | 3 | 4.1 |
-| core, fault mirror_order_slip | 3 | 3 | 1.7 |
-| core | 3 | 3 | 1.7 |
-| cdac | 3 | 3 | 1.4 |
-| cdac, fault msb_bank_short | 3 | 3 | 1.1 |
-| total | 56 | 65 | 852.0 |
+| delay | 18 | 18 | 134.9 |
+| sign | 3 | 9 | 129.5 |
+| sine | 3 | 6 | 104.2 |
+| comparator | 8 | 8 | 20.2 |
+| wakeup | 3 | 3 | 11.6 |
+| sar_logic | 3 | 3 | 6.2 |
+| standby | 3 | 3 | 4.8 |
+| bootstrap | 3 | 3 | 2.3 |
+| core, fault mirror_order_slip | 3 | 3 | 1.0 |
+| core | 3 | 3 | 1.0 |
+| cdac | 3 | 3 | 0.8 |
+| cdac, fault msb_bank_short | 3 | 3 | 0.7 |
+| total | 56 | 65 | 417.3 |
 
 A 200 ns pilot of the first whole circuit at reltol 1e-4 took 28 minutes on one core, which set the segmented records above.
 
