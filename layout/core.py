@@ -44,7 +44,18 @@ UNIT_CAP = (SIZES["XCunit0_0"]["w"],
 MIRROR_PAIRS = int(SIZES["XNstarve"]["ng"]) // 4
 MIRROR_ORDER = "AB" * MIRROR_PAIRS + "dm" + "BA" * MIRROR_PAIRS
 MIRROR_FINGER = round(SIZES["XNstarve"]["w"] / SIZES["XNstarve"]["ng"], 3)
-DIODE_FINGER = netlist_sizes(BIAS_NETLIST)["XNdiode"]["w"]
+DIODE = netlist_sizes(BIAS_NETLIST)["XNdiode"]
+DIODE_FINGER = DIODE["w"]
+
+# Row shape of each kind of device as (fingers, finger width, length), p being a line's power-down pull-down
+ROW_SHAPES = {
+    "A": (2, MIRROR_FINGER, SIZES["XNstarve"]["l"]),
+    "B": (2, MIRROR_FINGER, SIZES["XNstarve"]["l"]),
+    "d": (1, DIODE_FINGER, DIODE["l"]),
+    "m": (1, DIODE_FINGER, DIODE["l"]),
+    "p": (int(SIZES["XNpowerdown"]["ng"]), round(SIZES["XNpowerdown"]["w"] / SIZES["XNpowerdown"]["ng"], 3),
+          SIZES["XNpowerdown"]["l"]),
+}
 
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 OUTPUT = "build/layout/core.gds"
@@ -534,31 +545,32 @@ def tail_track(line, x):
 
 def mirror_row(core):
     """Both lines' starving mirrors, the bias diode and its copy in one interdigitated row, with each line's
-    power-down pull-down in the place of a dummy at its end of the row."""
+    power-down pull-down in the place of a dummy at its end of the row. Returns the row's half width and the
+    distance from the axis of the pull-downs' stubs to the PD track."""
     y0 = MIRROR_Y
     units = "p" + MIRROR_ORDER + "p"
-    shapes = [(1, DIODE_FINGER) if kind in "dm" else (2, MIRROR_FINGER) for kind in units]
-    widths = [Device.pcell(core.layout, "nmos", finger * count, 0.5, count)[1].width() for count, finger in shapes]
+    shapes = [ROW_SHAPES[kind] for kind in units]
+    widths = [Device.pcell(core.layout, "nmos", finger * count, length, count)[1].width() for count, finger, length in shapes]
     total = sum(widths) + 0.34 * (len(units) - 1)
     x = -total / 2
     rail = (y0 + VSS_RAIL[0], y0 + VSS_RAIL[1])
+    stub_reach = total / 2 + 0.5
     top = MIRROR_TOP
     gate_y = top + 0.33
     line = []
-    for kind, (fingers, finger) in zip(units, shapes):
-        device = Device(core, "nmos", x, finger * fingers, 0.5, fingers, edge=top)
+    for kind, (fingers, finger, length) in zip(units, shapes):
+        device = Device(core, "nmos", x, finger * fingers, length, fingers, edge=top)
         sources = [0] if fingers == 1 else [0, 2]
         device.to_rail(sources, rail[1])
         contact_x = (device.polys[0].center().x + device.polys[-1].center().x) / 2
         device.gate(contact_x, gate_y)
         drain_x = device.x(1)
         if kind == "p":
-            pd_x = math.copysign(total / 2 + 0.5, contact_x)
-            core.box(METAL[1], min(contact_x, pd_x) - 0.145, gate_y - 0.145, max(contact_x, pd_x) + 0.145, gate_y + 0.145)
-            core.via(1, pd_x, gate_y)
-            core.wire(2, [(pd_x, gate_y), (pd_x, BIAS_TRACKS["PD"])])
-            core.via(2, pd_x, BIAS_TRACKS["PD"])
-            core.wire(3, [(0.0, BIAS_TRACKS["PD"]), (pd_x, BIAS_TRACKS["PD"])])
+            stub_x = math.copysign(stub_reach, contact_x)
+            core.box(METAL[1], min(contact_x, stub_x) - 0.145, gate_y - 0.145, max(contact_x, stub_x) + 0.145, gate_y + 0.145)
+            core.via(1, stub_x, gate_y)
+            core.wire(2, [(stub_x, gate_y), (stub_x, BIAS_TRACKS["PD"])])
+            core.via(2, stub_x, BIAS_TRACKS["PD"])
         elif kind == "d":
             core.box(METAL[1], contact_x - 0.145, gate_y - 0.145, drain_x + 0.08, gate_y + 0.145)
             core.box(METAL[1], drain_x - 0.08, top - 0.1, drain_x + 0.08, gate_y)
@@ -603,7 +615,7 @@ def mirror_row(core):
         core.via(1, sx, middle)
         core.wire(2, [(sx, middle), (sx, TRACKS["VSS"])])
         core.via(2, sx, TRACKS["VSS"])
-    return x2
+    return x2, stub_reach
 
 
 # Bias block
@@ -710,7 +722,7 @@ def core_layout():
     offset = half + 4.0
     core.place(line, offset, 0.0)
     core.place(line, -offset, 0.0, mirror=True)
-    mirror_half = mirror_row(core)
+    mirror_half, stub_reach = mirror_row(core)
     bias_x, bias_rail = bias(core, 0.0)
     width = offset + line_end + 1.0
 
@@ -763,7 +775,7 @@ def core_layout():
         core.via(1, side * (half + 1.0), line_vdd)
         core.wire(2, [(side * (half + 1.0), 3.78), (side * (half + 1.0), line_vdd)])
 
-    # Power-down input down to the bias block
+    # Power-down input down to the bias block, on a track that reaches both pull-downs' stubs at the row's ends
     pd_y = placed["PD"][0]
     core.wire(2, [(0.0, pd_y), (0.0, TRACKS["PD"])])
     core.via(2, 0.0, pd_y)
@@ -773,7 +785,7 @@ def core_layout():
     core.via(2, pd_x, TRACKS["PD"])
     core.wire(2, [(pd_x, TRACKS["PD"]), (pd_x, BIAS_TRACKS["PD"])])
     core.via(2, pd_x, BIAS_TRACKS["PD"])
-    core.wire(3, [(pd_x, BIAS_TRACKS["PD"]), (bias_x, BIAS_TRACKS["PD"])])
+    core.wire(3, [(pd_x, BIAS_TRACKS["PD"]), (max(bias_x, stub_reach), BIAS_TRACKS["PD"])])
 
     # Bias block supplies, on the drops of line 0's own supplies
     for net, rail in (("VSS", VSS_RAIL), ("VDD", bias_rail)):
